@@ -1,0 +1,126 @@
+import os
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(RuntimeError):
+    pass
+
+
+GRID = 0.005
+
+# gds layer and datatype of each drawn layer
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+}
+
+# text and pin purposes of each routing layer
+LABELS = {
+    "li1": ((67, 5), (67, 16)),
+    "met1": ((68, 5), (68, 16)),
+    "met2": ((69, 5), (69, 16)),
+    "met3": ((70, 5), (70, 16)),
+}
+
+METALS = ["li1", "met1", "met2", "met3"]
+
+
+@dataclass(frozen=True)
+class Rules:
+    width: dict
+    space: dict
+    cut: dict
+    cut_space: dict
+    below: dict
+    above: dict
+    tap_enclosure: float = 0.12
+    implant_enclosure: float = 0.125
+    well_enclosure: float = 0.18
+    well_to_ptap: float = 0.3
+
+
+# cut name -> (lower layer, upper layer); enclosures below and above are (all sides, one axis)
+CUTS = {
+    "licon": ("tap", "li1"),
+    "mcon": ("li1", "met1"),
+    "via1": ("met1", "met2"),
+    "via2": ("met2", "met3"),
+}
+
+SKY130_RULES = Rules(
+    width={"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "tap": 0.15},
+    space={"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "tap": 0.27},
+    cut={"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2},
+    cut_space={"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2},
+    below={"licon": (0.12, 0.12), "mcon": (0.0, 0.0), "via1": (0.055, 0.085), "via2": (0.04, 0.085)},
+    above={"licon": (0.0, 0.08), "mcon": (0.03, 0.06), "via1": (0.055, 0.085), "via2": (0.065, 0.065)},
+)
+
+MOS_LIMITS = {
+    "nfet_01v8": {"wmin": 0.42, "lmin": 0.15, "well": None},
+    "pfet_01v8": {"wmin": 0.42, "lmin": 0.15, "well": "nwell"},
+}
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path
+
+    @property
+    def magicrc(self) -> Path:
+        return self.root / self.name / "libs.tech" / "magic" / f"{self.name}.magicrc"
+
+    @property
+    def rules(self) -> Rules:
+        return SKY130_RULES
+
+    def model(self, device: str) -> str:
+        return f"sky130_fd_pr__{device}"
+
+
+def find_kit(name: str | None = None) -> Kit:
+    name = name or os.environ.get("PDK", "sky130A")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    if not name.startswith("sky130"):
+        raise KitError(f"kit {name!r} is not supported: arrangelib draws for sky130 only")
+    kit = Kit(name, Path(root))
+    if not kit.magicrc.is_file():
+        raise KitError(f"kit {name!r} is not installed: {kit.magicrc} is missing")
+    return kit
+
+
+def find_magic() -> str:
+    magic = os.environ.get("MAGIC", "magic")
+    path = shutil.which(magic)
+    if path is None:
+        raise KitError(f"Magic was not found ({magic!r} is not on PATH)")
+    return path
+
+
+def on_grid(value: float) -> bool:
+    steps = value / GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
+def check_grid(value: float, what: str) -> float:
+    if not on_grid(value):
+        raise ValueError(f"{what} = {value} is not on the {GRID} um grid")
+    return round(round(value / GRID) * GRID, 6)

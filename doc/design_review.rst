@@ -1,0 +1,223 @@
+Design review
+=============
+
+This table records the findings of the review of the VFC plan and the cases of
+a second review. Each entry gives the failing case, its severity, the fix in the
+plan or the reason there is none, and the test or run that covers it or the step
+of the plan that will add it. At this revision none of these tests exists yet,
+and the only fix already built is the separate n-well port of finding 10. The
+steps are those of the plan's order of work.
+
+1. Skeleton and first primitives.
+2. Mirror and diff pair, with the ring check.
+3. Capacitor and resistor arrays.
+4. Sizing, measurement and schematic benches.
+5. VFC layout and extracted benches.
+6. Crossings, ``make mc``, start-up and line.
+7. Views.
+8. Sample-and-hold.
+
+First review
+------------
+
+The first version of the plan was examined by three reviewers, each looking for
+one kind of failure across the whole design. One took ordinary operation, one
+took limits and mode changes, and one took budgets. Their cases were worked with
+small ngspice runs of single devices, comparators and behavioural loops, and no
+full VFC was simulated. Findings that described the same fault were merged into
+ten, and findings 11 and 12 arose while the plan was being revised. The pfet
+thresholds and the missing resistor coefficient were measured again in a
+separate ngspice run before the plan was changed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ngspice 45 drops the temperature coefficient of res_xhigh_po, so a
+       0.69 x 100 um resistor reads 315.45 kOhm at -40, 27 and 125 C. With a
+       PTAT window, K falls to 1.44 MHz/V at ss_hot and rises to 4.34 MHz/V at
+       ff_cold, and no nominal K meets both.
+     - Blocks the sensitivity row.
+     - The window width is a MOS-only reference times a ratio of xhigh_po
+       resistors, rising about +1.2e-3/K. The same window then suits the
+       simulated models and silicon, which has the coefficient.
+     - Transfer bench at ss_hot and ff_cold, and the resistor-coefficient study
+       with the kit's coefficient applied to the sheet resistance (step 4).
+   * - 2
+     - A fixed comparator delay at each threshold adds 2 (tdH + tdL) to the
+       period, twice what the first plan allowed. The simulated microamp
+       comparators took 9 to 57 ns, and a loop with ideal sources gave 0.8 to
+       1.5 % nonlinearity and K down to 1.40 MHz/V at tt.
+     - Blocks the nonlinearity and sensitivity rows.
+     - Each comparator tail is biased by a copy of I_F/M, so the delay scales
+       with the period and becomes a gain error (0.29 % nonlinearity in the
+       review's loop). The comparators' input capacitance is counted in C.
+     - Comparator delay bench, a behavioural oscillator with fixed delay
+       compared with 1/F0 + 4 td, and the schematic transfer bench (step 4).
+   * - 3
+     - The first window (VL 0.45 V and VH 0.75 V at 27 C, PTAT) lies above the
+       range of a PMOS-input comparator, since pfet_01v8 needs 0.9 to 1.1 V of
+       Vsg at L of 0.5 to 1 um. Such a pair keeps its tail only up to 0.45 to
+       0.54 V at tt, while VH reaches 1.0 V at ss_hot and the upper comparator
+       loses half its tail at 1.62 V.
+     - Blocks every binding row.
+     - The window is placed from a DC sweep of each comparator's tail current
+       against common-mode input. It keeps 100 mV of margin, overshoot
+       included, at every corner and at 1.62 and 1.98 V.
+     - Comparator common-mode bench at the three corners and both supplies
+       (step 4).
+   * - 4
+     - Stacked-diode cascode mirrors need 2.1 to 2.8 V for PMOS and 1.3 to
+       1.6 V for NMOS. At 1.8 V the charging mirror passes only nanoamps and
+       the bias core cannot start.
+     - Blocks every binding row.
+     - Mirrors use low-voltage cascodes. The cascode gate line is a port of the
+       mirror generator and is biased from the bias block.
+     - Operating-point bench printing Vds - Vdsat of every device at the three
+       corners and at VI = 0.6 and 1.8 V. The generator comes in step 2 and the
+       bench in step 4.
+   * - 5
+     - The capacitor starts from 0 V. At ss_hot and VI = 0.6 V the first charge
+       to VH takes 1.6 to 2.2 us after the bias is up, so the first steady
+       period begins near 2.9 us against a limit of 2 us.
+     - Blocks the start-up row.
+     - At power-on a transmission gate holds C at VL and the latch is set to
+       charge until bias-good rises.
+     - Start-up bench at ss_hot and VI = 0.6 V, printing bias-good and the first
+       three edges, also run with a 100 us supply ramp (steps 5 and 6).
+   * - 6
+     - With every bias PTAT, the supply current at 125 C with res low reaches
+       about 65 uA against 60 uA, T/R being 1.9 with the kit's coefficient. CI
+       never runs that corner.
+     - Blocks the supply-current row at a crossing.
+     - Only the bias core and the window reference are PTAT, and the
+       comparators follow I_F. The budget is 35 uA at 27 C.
+     - Supply bench at ss and ff, 125 C, with res and cap low, run by
+       ``make crossings`` (step 6).
+   * - 7
+     - The first mismatch budget left out the pair coefficients (4.75 and
+       8.28 mV um) and the gain of the planned current subtraction, x1.19 on
+       I2 errors and x1.52 on the window copy. In the planned area 3 sigma came
+       to nearly 14 %.
+     - Blocks the spread stretch row.
+     - The V-to-I stage becomes a pass device and a flipped voltage follower
+       with no subtraction. About 8,000 um2 of matched gate area is set aside,
+       and the comparators use NMOS pairs of about 50 um2 a side.
+     - 30-sample schematic runs with mismatch on one group at a time (step 4),
+       then the spread bench (step 6).
+   * - 8
+     - CI was budgeted as 25 wall minutes on 8 cores. Counted in core-minutes
+       it is about 143, so a 2-core machine needs at least 72 minutes, past the
+       limit of 60.
+     - Blocks the CI limit.
+     - The budget is 100 core-minutes, with at most 35 s of one core per
+       extracted transient step. ``make test`` is timed on two cores at every
+       step that adds simulations.
+     - Timed ``make test`` under taskset on two cores, from step 1 onward.
+   * - 9
+     - An FFT peak taken with a Hann window and a three-point fit on linear
+       magnitude errs by up to 1.2 % when the record holds 4 to 8 periods and
+       is not whole. Real periods will also differ from the formula.
+     - Risk to the frequency cross-check row.
+     - The FFT is zero padded by 8 and the fit is made on log magnitude. Run
+       lengths come from the edges of a short first run.
+     - Unit test on square waves of 4.0 to 8.0 periods in 0.05 steps, each
+       within 0.1 % (step 4).
+   * - 10
+     - At VI = 1.8 V the bootstrapped gate reaches about 3.4 V, so a single
+       cascode in the turn-off path sees 1.9 to 2.1 V, above 1.98 V. A pfet
+       with its well tied to VDD also clamps the boost.
+     - Risk, fails the overstress check.
+     - The turn-off path has two stacked cascodes, and the transmission-gate
+       generator has a separate n-well port.
+     - Overstress check on the hold bench at ss, -40 C and at tt (step 8).
+       The n-well port is built, and the swept cell
+       tgate_tgate_n2_p4_l0p15_well passes drc and lvs with it.
+   * - 11
+     - A complementary input pair for A1 sized for strong inversion needs Vgs
+       plus Vsg plus two saturation voltages, about 2.0 V at ss and -40 C. A1
+       would then lose gain in the middle of the input range.
+     - Blocks the nonlinearity row at the slow cold crossing.
+     - Both pairs run in weak inversion at about 100/0.5 and 0.5 uA. At ss and
+       -40 C, Vsg of 0.94 V and Vgs of 0.51 V leave an overlap from about 0.61
+       to 0.76 V.
+     - A1 bench, with loop gain and offset against VI, at the corners and the
+       slow cold crossing (step 4).
+   * - 12
+     - The first V-to-I stage returned R1 to VDD and subtracted a replica, so
+       full scale depended on two matched resistors and two op-amps.
+     - Risk.
+     - The stage is replaced by the topology of finding 7. The top step then
+       loses about 0.1 % of span because the pass device is in triode there.
+     - Transfer bench at VI = 1.8 V, and the A1 bench (step 4).
+
+The CI time figures that finding 8 asks for at the first step are recorded in
+the project's closing notes, not here.
+
+Second review
+-------------
+
+The second review raised three cases against the sample-and-hold and its
+checks. Nothing was simulated for any of them, and the figures they give are
+estimates, not results. The sample-and-hold is not built yet (step 8), so each
+fix is a rule that the sample-and-hold and its benches must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The hold bench holds a fixed VI with vin left at VI, so a switch stuck
+       on or stuck off reads about 0 mV of pedestal and droop and passes. The
+       off switch never has voltage across it, so its leakage and the input
+       feedthrough go unmeasured, although in use it can see 1.2 V, with the
+       worst leakage at ff and 125 C.
+     - Blocks the pedestal and droop rows, which pass a broken switch.
+     - The hold bench starts vout from the opposite end of the range and
+       requires vout to reach VI before the hold edge. During the hold it moves
+       vin to the opposite end. A hold run at ff, 125 C is added.
+     - Not built yet, listed in ``signoff/pending`` as ``case:hold_acquire``
+       (step 8).
+   * - S2
+     - The sample port promises tracking while sample is high, for any length
+       of time, but the bootstrap capacitor is charged only while sample is
+       low. After power-up with sample high the gate is never boosted, and if
+       sample stays high the floating gate leaks about 1 V in 10 ms (1 pF,
+       100 pA), so the switch turns off at high VI and the VFC reports a stale
+       voltage.
+     - Breaks the tracking that the port table promises, and no row fails.
+     - A small transmission gate in parallel with the boosted switch, turned on
+       just before it, keeps vout tracking when sample stays high. Benches are
+       added for power-up with sample high and for 10 ms of tracking at ff,
+       125 C.
+     - Not built yet, listed in ``signoff/pending`` as
+       ``case:hold_track_high`` (step 8).
+   * - S3
+     - The overstress check runs only on the hold bench at a fixed VI and
+       1.8 V, where the switch sees about 1.8 V. At the 1.98 V supply that the
+       line bench allows, with 0.6 V held and vin at 1.8 V, the boosted gate
+       heads for about 3.8 V when sample rises. If it rises faster than vout,
+       the gate-to-vout voltage nears 3.2 V at every large upward step.
+     - Overstresses 1.8 V devices in normal use, and the check misses it.
+     - The overstress check runs at a 1.98 V supply with successive samples
+       alternating between 0.6 and 1.8 V. The boosted gate's rise is slowed,
+       if needed, until every device stays within 1.98 V.
+     - Not built yet, listed in ``signoff/pending`` as
+       ``case:overstress_step`` (step 8).
+
+Closing an entry
+----------------
+
+An entry is closed when its Covered by cell names a test or run that passes.
+Its row in ``signoff/pending``, where it has one, is then removed.

@@ -1,0 +1,134 @@
+import re
+import tomllib
+
+import gdstk
+import pytest
+
+from arrangelib import build
+from arrangelib.build import read_cases
+from arrangelib.devices import DeviceError
+from arrangelib.primitives.guardring import build_guardring
+from arrangelib.primitives.tgate import build_tgate
+from conftest import CASES, ROOT, files_under
+
+
+def subcircuit_ports(path):
+    match = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", path.read_text(), re.MULTILINE)
+    assert match, f"{path} holds no subcircuit"
+    return match.group(1), match.group(2).split()
+
+
+def top_labels(path):
+    library = gdstk.read_gds(str(path))
+    (top,) = library.top_level()
+    texts = {(label.text, label.layer) for label in top.labels if label.texttype == 5}
+    pins = [(polygon.layer, polygon.bounding_box()) for polygon in top.polygons if polygon.datatype == 16]
+    return top, texts, pins
+
+
+def test_every_case_has_three_sizes():
+    counts = {}
+    for generator, params in read_cases(CASES):
+        key = (generator, params.get("wiring") or params.get("kind"))
+        counts[key] = counts.get(key, 0) + 1
+    assert counts == {("guardring", "ptap"): 3, ("guardring", "ntap"): 3, ("tgate", "tgate"): 3,
+                      ("tgate", "inverter"): 3, ("tgate", "nor2"): 3}
+    assert any(params.get("well") for _, params in read_cases(CASES))
+
+
+def test_subcircuit_ports_equal_layout_labels(swept):
+    out, cells = swept
+    for cell in cells:
+        name, ports = subcircuit_ports(out / "spice" / f"{cell}.spice")
+        top, texts, pins = top_labels(out / "gds" / f"{cell}.gds")
+        assert name == cell == top.name
+        assert sorted(text for text, _ in texts) == sorted(ports), cell
+        for text, layer in texts:
+            label = next(label for label in top.labels if label.text == text)
+            x, y = label.origin
+            assert any(pin_layer == layer and box[0][0] <= x <= box[1][0] and box[0][1] <= y <= box[1][1]
+                       for pin_layer, box in pins), f"{cell}: label {text} sits on no pin shape"
+
+
+def test_signoff_lists_every_swept_cell(swept):
+    _, cells = swept
+    config = tomllib.loads((ROOT / "signoff" / "vfc.toml").read_text())
+    assert sorted(config["library"]["cells"]) == sorted(cells)
+
+
+def test_no_subcircuit_of_ours_carries_m(swept):
+    out, cells = swept
+    for cell in cells:
+        for line in (out / "spice" / f"{cell}.spice").read_text().splitlines():
+            assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
+
+
+def test_guard_ring_just_too_small_is_refused(tmp_path, device_cache):
+    with pytest.raises(DeviceError, match=r"it needs (\S+) x (\S+) um") as refused:
+        build_guardring(device_cache, "ptap", 1.0, 1.0)
+    width, height = (float(value) for value in re.search(r"needs (\S+) x (\S+) um", str(refused.value)).groups())
+    build_guardring(device_cache, "ptap", width, height)
+    with pytest.raises(DeviceError, match="cannot hold its device"):
+        build_guardring(device_cache, "ptap", round(width - 0.005, 3), height)
+    with pytest.raises(DeviceError, match="cannot hold its device"):
+        build_guardring(device_cache, "ptap", width, round(height - 0.005, 3))
+
+
+def test_off_grid_ring_is_refused(device_cache):
+    with pytest.raises(ValueError, match="not on the 0.005 um grid"):
+        build_guardring(device_cache, "ptap", 3.003, 3.0)
+
+
+def test_unknown_ring_kind_and_wiring_are_refused(device_cache):
+    with pytest.raises(DeviceError, match="unknown guard ring kind 'nwell'"):
+        build_guardring(device_cache, "nwell", 3.0, 3.0)
+    with pytest.raises(DeviceError, match="unknown tgate wiring 'nand2'"):
+        build_tgate(device_cache, "nand2", 1.0, 2.0, 0.15)
+    with pytest.raises(DeviceError, match="for the tgate wiring only"):
+        build_tgate(device_cache, "inverter", 1.0, 2.0, 0.15, well=True)
+
+
+def test_well_port_replaces_vdd(device_cache):
+    _, circuit = build_tgate(device_cache, "tgate", 1.0, 2.0, 0.15, well=True)
+    assert circuit.ports == ["a", "b", "en", "en_b", "well", "vss"]
+    assert "sky130_fd_pr__pfet_01v8" in next(line for line in circuit.lines if line.startswith("XMP"))
+    assert all(line.split()[4] == "well" for line in circuit.lines if line.startswith("XMP"))
+
+
+def test_nor2_pull_up_is_a_series_stack(device_cache):
+    _, circuit = build_tgate(device_cache, "nor2", 1.0, 2.0, 0.15)
+    pull_up = [line.split()[1:5] for line in circuit.lines if line.startswith("XMP")]
+    assert pull_up == [["mid", "a", "vdd", "vdd"], ["y", "b", "mid", "vdd"]]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[guardring]\nkind = 'ptap'", "cannot read cases"),
+    ("[[guardring]]\nkind = 'ptap'\nwidth = 3.0\n", "misses \\['height'\\]"),
+    ("[[guardring]]\nkind = 'ptap'\nwidth = 3.0\nheight = 3.0\ncolour = 1\n", "unknown keys \\['colour'\\]"),
+    ("[[mirror9]]\nkind = 'ptap'\n", "unknown generator 'mirror9'"),
+])
+def test_garbled_cases_are_refused(tmp_path, text, message):
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        read_cases(path)
+
+
+def test_missing_cases_file_fails(tmp_path, capsys):
+    assert build.main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "build")]) == 1
+    assert "cannot read cases" in capsys.readouterr().err
+    assert files_under(tmp_path / "build") == []
+
+
+def test_wrong_kit_writes_nothing(tmp_path, capsys):
+    assert build.main([str(CASES), "--out", str(tmp_path / "build"), "--kit", "nokit"]) == 1
+    assert "'nokit' is not supported" in capsys.readouterr().err
+    assert files_under(tmp_path / "build") == []
+
+
+def test_failed_generator_leaves_no_cell(tmp_path, capsys):
+    path = tmp_path / "cases.toml"
+    path.write_text("[[guardring]]\nkind = 'ptap'\nwidth = 1.0\nheight = 1.0\n")
+    assert build.main([str(path), "--out", str(tmp_path / "build")]) == 1
+    assert "cannot hold its device" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "gds").exists() or files_under(tmp_path / "build" / "gds") == []

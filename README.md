@@ -1,0 +1,45 @@
+# arrangelib
+
+arrangelib is a set of SKY130 analog layout primitives and, built only from them, a multivibrator voltage-to-frequency converter (VFC) with a bootstrapped sample-and-hold ahead of it. A sensor voltage of 0.6 to 1.8 V becomes a rail-to-rail square wave of a few MHz that a microcontroller timer counts.
+
+Each primitive generator writes one GDS cell and a matching SPICE subcircuit from the same parameters. The subcircuit is written from the parameters, never extracted from the layout. Transistors are drawn by Magic's sky130 device generators and cached per parameter set under build/devices. Placement, guard rings and wiring are drawn with gdstk.
+
+## Status
+
+| Part | State |
+| --- | --- |
+| guardring (p-tap in substrate, n-tap in n-well) | built, six swept cases |
+| tgate (transmission gate, inverter, NOR2, optional n-well port) | built, nine swept cases |
+| mirror, diffpair, caparray, resarray | not built |
+| vfc, sample_hold | not built |
+
+What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst and the design review in doc/design_review.rst.
+
+## Commands
+
+After cloning, with the sign-off lock copied in (`make lock`):
+
+| Command | What it does |
+| --- | --- |
+| `make signoff` | builds every layout and netlist from source, then runs `signoff run signoff/vfc.toml` |
+| `make test` | builds every layout, runs the unit tests, then the same sign-off |
+| `make layout` | builds the cases of tests/cases/primitives.toml into build/gds and build/spice |
+| `make lock` | copies the locked specification beside the project's files |
+
+CI runs .ci/run, which installs what these commands use and calls `make test`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which runs the kit's DRC, LVS and extraction and judges every row of the specification in signoff/vfc.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending; it is not a sign-off.
+
+## Tools and kit
+
+| Tool | Use |
+| --- | --- |
+| sky130A under $PDK_ROOT | the only process used |
+| Magic 8.3 | device drawing, and extraction inside signoff |
+| Netgen, KLayout, ngspice 45 | inside signoff |
+| Python 3.11 with gdstk, numpy and pytest | generators and tests |
+| GNU Make | the commands above |
+
+Built files go to build/ and are never committed.
