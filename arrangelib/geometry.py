@@ -87,7 +87,6 @@ class Layout:
         self.cell = gdstk.Cell(name)
         self.rules = rules
         self.ports: dict[str, tuple[str, Rect]] = {}
-        self.references: dict[str, gdstk.Cell] = {}
 
     @property
     def name(self) -> str:
@@ -104,7 +103,6 @@ class Layout:
     def place(self, cell: gdstk.Cell, x: float, y: float) -> None:
         check_grid(x, f"{self.name}: placement x of {cell.name}")
         check_grid(y, f"{self.name}: placement y of {cell.name}")
-        self.references[cell.name] = cell
         self.cell.add(gdstk.Reference(cell, (x, y)))
 
     def wire(self, layer: str, points: list[tuple[float, float]], width: float | None = None) -> list[Rect]:

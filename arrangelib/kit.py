@@ -37,9 +37,6 @@ LABELS = {
     "met3": ((70, 5), (70, 16)),
 }
 
-METALS = ["li1", "met1", "met2", "met3"]
-
-
 @dataclass(frozen=True)
 class Rules:
     width: dict
@@ -48,10 +45,8 @@ class Rules:
     cut_space: dict
     below: dict
     above: dict
-    tap_enclosure: float = 0.12
     implant_enclosure: float = 0.125
     well_enclosure: float = 0.18
-    well_to_ptap: float = 0.3
 
 
 # cut name -> (lower layer, upper layer); enclosures below and above are (all sides, one axis)

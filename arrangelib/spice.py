@@ -2,8 +2,6 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .devices import number_name
-
 
 def value(number: float) -> str:
     return f"{number:.4g}"
@@ -34,5 +32,3 @@ class Subcircuit:
         body = "\n".join(self.lines)
         return f".subckt {self.name} {' '.join(self.ports)}\n{body}\n.ends {self.name}\n"
 
-
-__all__ = ["Subcircuit", "number_name", "value"]

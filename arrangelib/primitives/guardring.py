@@ -19,13 +19,6 @@ class Ring:
     outer: Rect
     metal: tuple[Rect, ...]
 
-    @property
-    def extent(self) -> Rect:
-        """The outer edge of everything the ring draws, its well included."""
-        if self.kind == "ntap":
-            return self.outer.grow(0.18)
-        return self.outer.grow(0.125)
-
 
 def _centres(start: float, stop: float, size: float, space: float) -> list[float]:
     count = int((stop - start + space + 1e-9) // (size + space))

@@ -31,7 +31,7 @@ def build_tgate(devices: DeviceCache, wiring: str, wn: float, wp: float, l: floa
     upper = new_tile(f"{name}_pfet", rules, pfet, "ntap")
     wire = {"tgate": _wire_tgate, "inverter": _wire_inverter, "nor2": _wire_nor2}[wiring]
     ports, finish = wire(lower, upper)
-    _, offset, low_inner, high_inner = stack_tiles(lower, upper)
+    offset, low_inner, high_inner = stack_tiles(lower, upper)
     lower.close(low_inner)
     upper.close(high_inner)
     top = Layout(name, rules)

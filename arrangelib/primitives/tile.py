@@ -62,7 +62,7 @@ def side_landing(layout: Layout, pad: Rect, x: float, upper: str) -> Rect:
     return pads[upper]
 
 
-def stack_tiles(lower: Tile, upper: Tile, gap: float = 0.3) -> tuple[float, float, Rect, Rect]:
+def stack_tiles(lower: Tile, upper: Tile, gap: float = 0.3) -> tuple[float, Rect, Rect]:
     """Ring boxes of equal width for two tiles, and the y offset of the upper tile above the lower."""
     low, high = lower.content().grow(CLEARANCE), upper.content().grow(CLEARANCE)
     x0, x1 = snap(min(low.x0, high.x0) - 0.0025), snap(max(low.x1, high.x1) + 0.0025)
@@ -71,4 +71,4 @@ def stack_tiles(lower: Tile, upper: Tile, gap: float = 0.3) -> tuple[float, floa
     lower_extent = low_inner.grow(BAND + 0.125)
     upper_extent = high_inner.grow(BAND + 0.18)
     offset = snap(lower_extent.y1 + gap - upper_extent.y0 + 0.0025)
-    return 0.0, offset, low_inner, high_inner
+    return offset, low_inner, high_inner

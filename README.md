@@ -13,7 +13,7 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | mirror, diffpair, caparray, resarray | not built |
 | vfc, sample_hold | not built |
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst and the design review in doc/design_review.rst.
+What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
 
 ## Commands
 
