@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..devices import Device
-from ..geometry import Layout, Rect, snap
+from ..geometry import Layout, Rect, snap, snap_out
 from .guardring import BAND, CLEARANCE, Ring, draw_ring, gate_landing, terminal_pad
 
 
@@ -65,10 +65,11 @@ def side_landing(layout: Layout, pad: Rect, x: float, upper: str) -> Rect:
 def stack_tiles(lower: Tile, upper: Tile, gap: float = 0.3) -> tuple[float, Rect, Rect]:
     """Ring boxes of equal width for two tiles, and the y offset of the upper tile above the lower."""
     low, high = lower.content().grow(CLEARANCE), upper.content().grow(CLEARANCE)
-    x0, x1 = snap(min(low.x0, high.x0) - 0.0025), snap(max(low.x1, high.x1) + 0.0025)
+    x0, x1 = snap_out(min(low.x0, high.x0), False), snap_out(max(low.x1, high.x1), True)
     low_inner = Rect(x0, low.y0, x1, low.y1).snapped()
     high_inner = Rect(x0, high.y0, x1, high.y1).snapped()
+    # p+ implant of the lower ring against the n-well of the upper one
     lower_extent = low_inner.grow(BAND + 0.125)
     upper_extent = high_inner.grow(BAND + 0.18)
-    offset = snap(lower_extent.y1 + gap - upper_extent.y0 + 0.0025)
+    offset = snap_out(lower_extent.y1 + gap - upper_extent.y0, True)
     return offset, low_inner, high_inner
