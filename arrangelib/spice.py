@@ -31,4 +31,3 @@ class Subcircuit:
     def text(self) -> str:
         body = "\n".join(self.lines)
         return f".subckt {self.name} {' '.join(self.ports)}\n{body}\n.ends {self.name}\n"
-

@@ -69,7 +69,8 @@ def stack_tiles(lower: Tile, upper: Tile, gap: float = 0.3) -> tuple[float, Rect
     low_inner = Rect(x0, low.y0, x1, low.y1).snapped()
     high_inner = Rect(x0, high.y0, x1, high.y1).snapped()
     # p+ implant of the lower ring against the n-well of the upper one
-    lower_extent = low_inner.grow(BAND + 0.125)
-    upper_extent = high_inner.grow(BAND + 0.18)
+    rules = lower.layout.rules
+    lower_extent = low_inner.grow(BAND + rules.implant_enclosure)
+    upper_extent = high_inner.grow(BAND + rules.well_enclosure)
     offset = snap_out(lower_extent.y1 + gap - upper_extent.y0, True)
     return offset, low_inner, high_inner
