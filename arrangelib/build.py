@@ -7,40 +7,46 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from .devices import DeviceCache, DeviceError
+from .devices import DeviceCache
 from .kit import KitError, find_kit
-from .primitives.guardring import build_guardring, ring_name
-from .primitives.tgate import build_tgate, tgate_name
+from .params import ParameterError
+from .primitives import GENERATORS
 
-GENERATORS = {
-    "guardring": (build_guardring, ring_name, ("kind", "width", "height")),
-    "tgate": (build_tgate, tgate_name, ("wiring", "wn", "wp", "l", "well")),
-}
-OPTIONAL = {"well": False}
+
+class CaseError(ValueError):
+    pass
 
 
 def read_cases(path: Path) -> list[tuple[str, dict]]:
     try:
         data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"cannot read cases from {path}: {error}") from error
-    cases = []
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CaseError(f"cannot read cases from {path}: {error}") from error
+    return check_cases(data, path)
+
+
+def check_cases(data: dict, path) -> list[tuple[str, dict]]:
+    """Every case, each checked against its generator's parameter types and ranges."""
+    cases, names = [], {}
     for generator, entries in data.items():
         if generator not in GENERATORS:
-            raise ValueError(f"{path}: unknown generator {generator!r}")
-        keys = GENERATORS[generator][2]
-        for entry in entries:
-            unknown = set(entry) - set(keys)
-            missing = [key for key in keys if key not in entry and key not in OPTIONAL]
-            if unknown or missing:
-                raise ValueError(f"{path}: {generator} case {entry} has unknown keys {sorted(unknown)} "
-                                 f"or misses {missing}")
-            cases.append((generator, {key: entry.get(key, OPTIONAL.get(key)) for key in keys}))
+            raise CaseError(f"{path}: unknown generator {generator!r}; known are {', '.join(GENERATORS)}")
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise CaseError(f"{path}: {generator} must be a list of cases, written [[{generator}]]")
+        for number, entry in enumerate(entries, 1):
+            where = f"{path}: {generator} case {number}"
+            try:
+                params = GENERATORS[generator].check(entry)
+            except ParameterError as error:
+                raise CaseError(f"{where}: {error}") from None
+            name = GENERATORS[generator].cell_name(**params)
+            if name in names:
+                raise CaseError(f"{where}: cell {name} is already made by {names[name]}")
+            names[name] = f"{generator} case {number}"
+            cases.append((generator, params))
+    if not cases:
+        raise CaseError(f"{path}: no cases")
     return cases
-
-
-def cell_name(generator: str, params: dict) -> str:
-    return GENERATORS[generator][1](**params)
 
 
 def _write(path: Path, write) -> None:
@@ -55,7 +61,7 @@ def _write(path: Path, write) -> None:
 
 
 def build_cell(devices: DeviceCache, out: Path, generator: str, params: dict) -> str:
-    layout, circuit = GENERATORS[generator][0](devices, **params)
+    layout, circuit = GENERATORS[generator].build(devices, **params)
     for folder in ("gds", "spice"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     _write(out / "gds" / f"{layout.name}.gds", layout.write)
@@ -74,8 +80,11 @@ def main(argv: list[str] | None = None) -> int:
         devices = DeviceCache(arguments.out / "devices", find_kit(arguments.kit))
         for generator, params in cases:
             print(build_cell(devices, arguments.out, generator, params))
-    except (ValueError, KitError, DeviceError) as error:
-        print(f"error: {error}", file=sys.stderr)
+    except Exception as error:
+        # every failure is one line; only an unforeseen one names its type
+        text = " ".join(str(error).split()) or "no message"
+        known = isinstance(error, (ValueError, KitError, OSError))
+        print(f"error: {text}" if known else f"error: {type(error).__name__}: {text}", file=sys.stderr)
         return 1
     return 0
 

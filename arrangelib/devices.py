@@ -4,14 +4,15 @@ import json
 import os
 import shutil
 import subprocess
+import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
-from .geometry import Rect
-from .kit import LAYERS, MOS_LIMITS, Kit, check_grid, find_kit, find_magic
+from .geometry import Port, Rect
+from .kit import LAYERS, MOS_LIMITS, Kit, check_drawable, find_kit, find_magic
 
 
 class DeviceError(ValueError):
@@ -23,12 +24,13 @@ def number_name(value: float) -> str:
     return text.replace(".", "p")
 
 
-@dataclass(frozen=True)
-class Pin:
-    rect: Rect
-    layer: str
-    finger: int | None = None
-    side: str | None = None
+def column_port(index: int) -> str:
+    """Source and drain columns are numbered from the left; Magic puts a drain first."""
+    return f"column{index}"
+
+
+def gate_port(finger: int, side: str) -> str:
+    return f"gate{finger}_{side}"
 
 
 @dataclass
@@ -40,29 +42,13 @@ class Device:
     params: dict
     gds: Path
     bbox: Rect
-    pins: dict[str, list[Pin]] = field(default_factory=dict)
+    ports: dict[str, Port] = field(default_factory=dict)
     _cell: gdstk.Cell | None = None
-
-    @property
-    def model(self) -> str:
-        return f"sky130_fd_pr__{self.kind}"
-
-    @property
-    def columns(self) -> list[Pin]:
-        """Source and drain columns from left to right; Magic puts a drain first."""
-        return sorted(self.pins["drain"] + self.pins["source"], key=lambda pin: pin.rect.cx)
-
-    def gate(self, finger: int, side: str) -> Pin:
-        for pin in self.pins["gate"]:
-            if pin.finger == finger and pin.side == side:
-                return pin
-        raise DeviceError(f"{self.name}: finger {finger} has no gate contact on the {side}")
 
     @property
     def cell(self) -> gdstk.Cell:
         if self._cell is None:
-            library = gdstk.read_gds(str(self.gds))
-            cells = {cell.name: cell for cell in library.cells}
+            cells = {cell.name: cell for cell in gdstk.read_gds(str(self.gds)).cells}
             if self.name not in cells:
                 raise DeviceError(f"{self.gds} holds no cell {self.name}")
             self._cell = cells[self.name]
@@ -74,20 +60,9 @@ class Device:
             "kind": self.kind,
             "params": self.params,
             "bbox": self.bbox.as_list(),
-            "pins": {
-                terminal: [{"rect": pin.rect.as_list(), "layer": pin.layer, "finger": pin.finger, "side": pin.side}
-                           for pin in pins]
-                for terminal, pins in self.pins.items()
-            },
+            "ports": [{"name": port.name, "layer": port.layer, "rect": port.rect.as_list()}
+                      for port in self.ports.values()],
         }
-
-    @classmethod
-    def from_json(cls, data: dict, gds: Path) -> "Device":
-        pins = {
-            terminal: [Pin(Rect(*item["rect"]), item["layer"], item["finger"], item["side"]) for item in items]
-            for terminal, items in data["pins"].items()
-        }
-        return cls(data["name"], data["kind"], data["params"], gds, Rect(*data["bbox"]), pins)
 
 
 def mos_name(kind: str, w: float, l: float, nf: int, top: bool, bottom: bool) -> str:
@@ -100,13 +75,19 @@ def check_mos(kind: str, w: float, l: float, nf: int) -> None:
         known = ", ".join(sorted(MOS_LIMITS))
         raise DeviceError(f"unknown device {kind!r}; known devices are {known}")
     limits = MOS_LIMITS[kind]
-    check_grid(w, f"{kind} width")
-    check_grid(l, f"{kind} length")
+    for value, what in ((w, "width"), (l, "length")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DeviceError(f"{kind} {what} must be a number, not {value!r}")
     if w < limits["wmin"] - 1e-9:
         raise DeviceError(f"{kind} width {w} um is below the kit's minimum of {limits['wmin']} um")
     if l < limits["lmin"] - 1e-9:
         raise DeviceError(f"{kind} length {l} um is below the kit's minimum of {limits['lmin']} um")
-    if not isinstance(nf, int) or nf < 1:
+    try:
+        check_drawable(w, f"{kind} width")
+        check_drawable(l, f"{kind} length")
+    except ValueError as error:
+        raise DeviceError(str(error)) from None
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
         raise DeviceError(f"{kind} finger count {nf!r} must be a whole number of at least 1")
 
 
@@ -135,20 +116,38 @@ class DeviceCache:
         check_mos(kind, w, l, nf)
         if not (top or bottom):
             raise DeviceError(f"{kind}: a gate needs a contact on the top or the bottom")
+        w, l = float(w), float(l)
         name = mos_name(kind, w, l, nf, top, bottom)
         if name in self.loaded:
             return self.loaded[name]
         params = {"w": w, "l": l, "nf": nf, "m": 1, "guard": 0, "topc": int(top), "botc": int(bottom),
                   "full_metal": 1}
-        device = self._load(name) or self._draw(name, kind, params)
+        device = self._load(name, kind, params) or self._draw(name, kind, params)
         self.loaded[name] = device
         return device
 
-    def _load(self, name: str) -> Device | None:
+    def _load(self, name: str, kind: str, params: dict) -> Device | None:
+        """A cached device, or None when there is none or it is damaged."""
         gds, record = self.folder / f"{name}.gds", self.folder / f"{name}.json"
-        if not (gds.is_file() and record.is_file()):
+        if not (gds.exists() or record.exists()):
             return None
-        return Device.from_json(json.loads(record.read_text()), gds)
+        try:
+            data = json.loads(record.read_text())
+        except (OSError, ValueError) as error:
+            return self._discard(record, error)
+        try:
+            device = read_mos(name, kind, params, gds)
+        except (OSError, ValueError) as error:
+            return self._discard(gds, error)
+        if json.loads(json.dumps(device.to_json())) != data:
+            return self._discard(record, "it does not match the GDS")
+        return device
+
+    @staticmethod
+    def _discard(path: Path, reason) -> None:
+        reason = str(reason).splitlines()[0] if str(reason) else type(reason).__name__
+        print(f"arrangelib: replacing the cached {path}, which cannot be used: {reason}", file=sys.stderr)
+        return None
 
     def _draw(self, name: str, kind: str, params: dict) -> Device:
         magic = find_magic()
@@ -161,18 +160,21 @@ class DeviceCache:
                 [magic, "-dnull", "-noconsole", "-rcfile", str(self.kit.magicrc), "draw.tcl"],
                 cwd=work, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL,
                 env={**os.environ, "PDK_ROOT": str(self.kit.root)})
+
             output = result.stdout + result.stderr
             drawn = work / f"{name}.gds"
             if result.returncode != 0 or "arrangelib: magic failed" in output or not drawn.is_file():
-                tail = "\n".join(output.strip().splitlines()[-5:])
-                raise DeviceError(f"Magic could not draw {name} (exit {result.returncode}):\n{tail}")
+                tail = "; ".join(output.strip().splitlines()[-3:])
+                raise DeviceError(f"Magic could not draw {name} (exit {result.returncode}): {tail}")
             device = read_mos(name, kind, params, drawn)
+
+            # the record goes in last, so that a run cut short leaves a pair that _load refuses
             gds, record = self.folder / f"{name}.gds", self.folder / f"{name}.json"
             os.replace(drawn, gds)
             device.gds = gds
-            tmp_record = work / f"{name}.json"
-            tmp_record.write_text(json.dumps(device.to_json(), indent=1))
-            os.replace(tmp_record, record)
+            written = work / f"{name}.json"
+            written.write_text(json.dumps(device.to_json(), indent=1))
+            os.replace(written, record)
             return device
         finally:
             shutil.rmtree(work, ignore_errors=True)
@@ -189,12 +191,13 @@ def _rects(cell: gdstk.Cell, layer: str) -> list[Rect]:
 
 
 def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
-    """Find the gate, source, drain and bulk of a drawn transistor from its layers."""
-    library = gdstk.read_gds(str(gds))
-    cells = {cell.name: cell for cell in library.cells}
+    """Find the terminals of a drawn transistor from its layers, and refuse one not drawn at the size asked."""
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
     if name not in cells:
-        raise DeviceError(f"Magic wrote no cell {name} into {gds.name}")
+        raise DeviceError(f"{gds.name} holds no cell {name}")
     cell = cells[name]
+
+    # one diffusion, crossed by one poly finger per gate
     diffusions = _rects(cell, "diff")
     if len(diffusions) != 1:
         raise DeviceError(f"{name}: expected one diffusion, found {len(diffusions)}")
@@ -202,6 +205,15 @@ def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
     fingers = sorted((r for r in _rects(cell, "poly") if r.y0 < diff.y0 and r.y1 > diff.y1), key=lambda r: r.cx)
     if len(fingers) != params["nf"]:
         raise DeviceError(f"{name}: expected {params['nf']} gate fingers, found {len(fingers)}")
+
+    # drawn size against the request
+    if abs(diff.height - params["w"]) > 1e-6:
+        raise DeviceError(f"{name}: drawn width {diff.height:g} um differs from the {params['w']:g} um asked")
+    for finger in fingers:
+        if abs(finger.width - params["l"]) > 1e-6:
+            raise DeviceError(f"{name}: drawn length {finger.width:g} um differs from the {params['l']:g} um asked")
+
+    # met1 within the diffusion's height is a column; beyond it, a gate contact
     columns, gates = [], []
     for metal in _rects(cell, "met1"):
         if metal.y0 >= diff.y0 - 0.1 and metal.y1 <= diff.y1 + 0.1:
@@ -209,19 +221,17 @@ def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
             continue
         side = "top" if metal.cy > diff.cy else "bottom"
         finger = min(range(len(fingers)), key=lambda index: abs(fingers[index].cx - metal.cx))
-        gates.append(Pin(metal, "met1", finger, side))
+        gates.append(Port(gate_port(finger, side), "met1", metal))
     columns.sort(key=lambda r: r.cx)
+    if len({port.name for port in gates}) != len(gates):
+        raise DeviceError(f"{name}: two gate contacts on one side of one finger")
     if len(columns) != params["nf"] + 1:
         raise DeviceError(f"{name}: expected {params['nf'] + 1} source and drain columns, found {len(columns)}")
-    pins = {
-        "drain": [Pin(rect, "met1", index) for index, rect in enumerate(columns) if index % 2 == 0],
-        "source": [Pin(rect, "met1", index) for index, rect in enumerate(columns) if index % 2 == 1],
-        "gate": sorted(gates, key=lambda pin: (pin.finger, pin.side)),
-    }
+
+    ports = [Port(column_port(index), "met1", rect) for index, rect in enumerate(columns)]
+    ports += sorted(gates, key=lambda port: port.name)
     well = MOS_LIMITS[kind]["well"]
     if well:
-        pins["bulk"] = [Pin(rect, well) for rect in _rects(cell, well)]
-    else:
-        pins["bulk"] = [Pin(diff, "substrate")]
+        ports += [Port("well", well, Rect.bounding(_rects(cell, well)))]
     (x0, y0), (x1, y1) = cell.bounding_box()
-    return Device(name, kind, dict(params), gds, Rect(x0, y0, x1, y1), pins, cell)
+    return Device(name, kind, dict(params), gds, Rect(x0, y0, x1, y1), {port.name: port for port in ports}, cell)

@@ -69,9 +69,6 @@ class Rect:
         return Rect(snap_out(self.x0, False), snap_out(self.y0, False),
                     snap_out(self.x1, True), snap_out(self.y1, True))
 
-    def overlaps(self, other: "Rect") -> bool:
-        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
-
     def contains(self, other: "Rect") -> bool:
         return (self.x0 <= other.x0 and self.y0 <= other.y0
                 and other.x1 <= self.x1 and other.y1 <= self.y1)
@@ -80,17 +77,51 @@ class Rect:
         return [self.x0, self.y0, self.x1, self.y1]
 
 
+@dataclass(frozen=True)
+class Port:
+    """A named terminal shape: a device's contact, a pad of a built cell, or a labelled pin."""
+
+    name: str
+    layer: str
+    rect: Rect
+
+    def moved(self, dx: float, dy: float) -> "Port":
+        return Port(self.name, self.layer, self.rect.moved(dx, dy))
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A device or built cell placed in a layout, with its ports where they landed."""
+
+    cell: gdstk.Cell
+    x: float
+    y: float
+    bbox: Rect
+    ports: dict[str, Port]
+
+    def port(self, name: str) -> Port:
+        if name not in self.ports:
+            raise ValueError(f"{self.cell.name} has no port {name}; its ports are {', '.join(sorted(self.ports))}")
+        return self.ports[name]
+
+
 class Layout:
-    """A gdstk cell with the kit's layers, wires, via stacks and port labels."""
+    """A gdstk cell with the kit's layers, wires, via stacks, ports and placed instances."""
 
     def __init__(self, name: str, rules: Rules):
         self.cell = gdstk.Cell(name)
         self.rules = rules
-        self.ports: dict[str, tuple[str, Rect]] = {}
+        self.ports: dict[str, Port] = {}
+        self.labelled: set[str] = set()
 
     @property
     def name(self) -> str:
         return self.cell.name
+
+    @property
+    def bbox(self) -> Rect:
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return Rect(x0, y0, x1, y1)
 
     def rect(self, layer: str, rect: Rect) -> Rect:
         layer_number, datatype = LAYERS[layer]
@@ -100,10 +131,14 @@ class Layout:
                                       layer=layer_number, datatype=datatype))
         return rect
 
-    def place(self, cell: gdstk.Cell, x: float, y: float) -> None:
+    def place(self, item, x: float = 0.0, y: float = 0.0) -> Instance:
+        """Place a device or a built layout; anything with a cell, a bbox and ports will do."""
+        cell = item.cell
         check_grid(x, f"{self.name}: placement x of {cell.name}")
         check_grid(y, f"{self.name}: placement y of {cell.name}")
         self.cell.add(gdstk.Reference(cell, (x, y)))
+        ports = {name: port.moved(x, y) for name, port in item.ports.items()}
+        return Instance(cell, x, y, item.bbox.moved(x, y), ports)
 
     def wire(self, layer: str, points: list[tuple[float, float]], width: float | None = None) -> list[Rect]:
         """A Manhattan wire of rectangles, each segment overlapping the next by half a width."""
@@ -153,18 +188,28 @@ class Layout:
             pad = pad.grow(0, (minimum - pad.height) / 2)
         return pad
 
-    def label(self, port: str, layer: str, rect: Rect) -> None:
-        if port in self.ports:
-            raise ValueError(f"{self.name}: port {port} is labelled twice")
-        (text_layer, text_type), (pin_layer, pin_type) = LABELS[layer]
-        rect = rect.snapped()
-        self.cell.add(gdstk.Label(port, (snap(rect.cx), snap(rect.cy)), layer=text_layer, texttype=text_type))
-        self.cell.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1), layer=pin_layer, datatype=pin_type))
-        self.ports[port] = (layer, rect)
+    def add_port(self, name: str, layer: str, rect: Rect) -> Port:
+        """A port that the level above can reach, with no label drawn."""
+        if name in self.ports:
+            raise ValueError(f"{self.name}: port {name} is defined twice")
+        self.ports[name] = Port(name, layer, rect.snapped())
+        return self.ports[name]
 
-    def bounding_box(self) -> Rect:
-        (x0, y0), (x1, y1) = self.cell.bounding_box()
-        return Rect(x0, y0, x1, y1)
+    def label(self, name: str, layer: str | None = None, rect: Rect | None = None) -> Port:
+        """Draw the text and pin of a port, defining it first when a layer and shape are given."""
+        if name in self.labelled:
+            raise ValueError(f"{self.name}: port {name} is labelled twice")
+        if layer is not None and rect is not None:
+            self.add_port(name, layer, rect)
+        elif name not in self.ports:
+            raise ValueError(f"{self.name}: port {name} has no shape to label")
+        port = self.ports[name]
+        (text_layer, text_type), (pin_layer, pin_type) = LABELS[port.layer]
+        box = port.rect
+        self.cell.add(gdstk.Label(name, (snap(box.cx), snap(box.cy)), layer=text_layer, texttype=text_type))
+        self.cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=pin_layer, datatype=pin_type))
+        self.labelled.add(name)
+        return port
 
     def write(self, path) -> None:
         library = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 from dataclasses import dataclass
@@ -9,6 +10,10 @@ class KitError(RuntimeError):
 
 
 GRID = 0.005
+
+# Magic's device generators draw each device about its centre and snap w/2 and l/2 to the grid,
+# so only widths and lengths on this coarser step come out as asked
+DRAWN_GRID = 0.01
 
 # gds layer and datatype of each drawn layer
 LAYERS = {
@@ -37,6 +42,7 @@ LABELS = {
     "met3": ((70, 5), (70, 16)),
 }
 
+
 @dataclass(frozen=True)
 class Rules:
     width: dict
@@ -45,6 +51,7 @@ class Rules:
     cut_space: dict
     below: dict
     above: dict
+    area: dict
     implant_enclosure: float = 0.125
     well_enclosure: float = 0.18
 
@@ -64,7 +71,10 @@ SKY130_RULES = Rules(
     cut_space={"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2},
     below={"licon": (0.12, 0.12), "mcon": (0.0, 0.0), "via1": (0.055, 0.085), "via2": (0.04, 0.085)},
     above={"licon": (0.0, 0.08), "mcon": (0.03, 0.06), "via1": (0.055, 0.085), "via2": (0.065, 0.065)},
+    area={"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24},
 )
+
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
 MOS_LIMITS = {
     "nfet_01v8": {"wmin": 0.42, "lmin": 0.15, "well": None},
@@ -84,9 +94,6 @@ class Kit:
     @property
     def rules(self) -> Rules:
         return SKY130_RULES
-
-    def model(self, device: str) -> str:
-        return f"sky130_fd_pr__{device}"
 
 
 def find_kit(name: str | None = None) -> Kit:
@@ -110,12 +117,21 @@ def find_magic() -> str:
     return path
 
 
-def on_grid(value: float) -> bool:
-    steps = value / GRID
+def on_grid(value: float, grid: float = GRID) -> bool:
+    steps = value / grid
     return abs(steps - round(steps)) < 1e-6
 
 
-def check_grid(value: float, what: str) -> float:
+def check_grid(value: float, what: str = "") -> float:
     if not on_grid(value):
-        raise ValueError(f"{what} = {value} is not on the {GRID} um grid")
+        raise ValueError(f"{what} {value:g} um is not on the {GRID} um grid".lstrip())
     return round(round(value / GRID) * GRID, 6)
+
+
+def check_drawable(value: float, what: str = "") -> float:
+    if not on_grid(value, DRAWN_GRID):
+        steps = value / DRAWN_GRID
+        below, above = (round(step * DRAWN_GRID, 6) for step in (math.floor(steps), math.ceil(steps)))
+        raise ValueError(f"{what} {value:g} um cannot be drawn exactly, since Magic draws device sizes on a "
+                         f"{DRAWN_GRID} um grid; the nearest drawable values are {below:g} and {above:g} um".lstrip())
+    return round(round(value / DRAWN_GRID) * DRAWN_GRID, 6)

@@ -166,7 +166,8 @@ Second review
 The second review raised three cases against the sample-and-hold and its
 checks. Nothing was simulated for any of them, and the figures they give are
 estimates, not results. The sample-and-hold is not built yet (step 8), so each
-fix is a rule that the sample-and-hold and its benches must follow.
+fix is a rule that the sample-and-hold and its benches must follow. The rules
+are stated in Design, section Sample-and-hold, and only there.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +185,7 @@ fix is a rule that the sample-and-hold and its benches must follow.
        feedthrough go unmeasured, although in use it can see 1.2 V, with the
        worst leakage at ff and 125 C.
      - Blocks the pedestal and droop rows, which pass a broken switch.
-     - The hold bench starts vout from the opposite end of the range and
-       requires vout to reach VI before the hold edge. During the hold it moves
-       vin to the opposite end. A hold run at ff, 125 C is added.
+     - The rule for the hold bench in Design, section Sample-and-hold.
      - Not built yet, listed in ``signoff/pending`` as ``case:hold_acquire``
        (step 8).
    * - S2
@@ -197,10 +196,7 @@ fix is a rule that the sample-and-hold and its benches must follow.
        100 pA), so the switch turns off at high VI and the VFC reports a stale
        voltage.
      - Breaks the tracking that the port table promises, and no row fails.
-     - A small transmission gate in parallel with the boosted switch, turned on
-       just before it, keeps vout tracking when sample stays high. Benches are
-       added for power-up with sample high and for 10 ms of tracking at ff,
-       125 C.
+     - The rule for tracking with sample held high in Design, section Sample-and-hold.
      - Not built yet, listed in ``signoff/pending`` as
        ``case:hold_track_high`` (step 8).
    * - S3
@@ -210,9 +206,7 @@ fix is a rule that the sample-and-hold and its benches must follow.
        heads for about 3.8 V when sample rises. If it rises faster than vout,
        the gate-to-vout voltage nears 3.2 V at every large upward step.
      - Overstresses 1.8 V devices in normal use, and the check misses it.
-     - The overstress check runs at a 1.98 V supply with successive samples
-       alternating between 0.6 and 1.8 V. The boosted gate's rise is slowed,
-       if needed, until every device stays within 1.98 V.
+     - The rule for the overstress check in Design, section Sample-and-hold.
      - Not built yet, listed in ``signoff/pending`` as
        ``case:overstress_step`` (step 8).
 

@@ -13,6 +13,13 @@ Two generators exist at this revision, the guard ring and the transmission
 gate. The sizes that every CI run signs off are listed in
 ``tests/cases/primitives.toml``.
 
+Generators are registered in one table, ``arrangelib.primitives.GENERATORS``.
+Each entry gives the build function, the cell-name function, the type and
+range of every parameter, and whether the primitive is sensitive. A sensitive
+primitive carries its own closed guard ring, which the ring check reads from
+that mark. Neither generator of this revision is sensitive. The mirror, diff
+pair, capacitor array and resistor array will be.
+
 Devices
 -------
 
@@ -39,10 +46,64 @@ bring out two gates.
      - 0.15 um
      - n-well, through an n-tap ring
 
-Every size must lie on the 0.005 um grid. An unknown kind, a size under the
-kit's least value, a size off the grid, a kit other than sky130A and a missing
-Magic are refused before anything is written, and a failed Magic run leaves
-nothing in the cache.
+Magic's generators draw a device about its centre and snap half its width
+and half its length to the 0.005 um grid, so a width or length comes out as
+asked only on a 0.01 um grid. Any other value is refused with the two nearest
+drawable values. After drawing, the reader measures the diffusion's width and
+every finger's length, and refuses a device whose drawn size differs from the
+request.
+
+An unknown kind, a size under the kit's least value, a size off the drawn
+grid, a kit other than sky130A and a missing Magic are refused before anything
+is written. A failed Magic run leaves nothing in the cache.
+
+Each drawn device is kept in ``build/devices`` as a GDS file and a JSON record
+of its parameters and terminals. A cached device is used only when both files
+read and the record equals what the GDS measures. Otherwise it is drawn again,
+and the run names the file that it replaces on standard error.
+
+From 0.26 um of length Magic contacts every finger at both ends. A contact
+that no wire uses is then a met1 pad 0.23 um high and 0.29 um or L - 0.04 um
+wide, whichever is more. Up to a length of 0.40 um that is under the met1
+minimum area of 0.083 um2, so each generator grows every unused contact below
+that area away from the diffusion until it meets it.
+
+Terminals
+---------
+
+Every terminal, pad and labelled pin is a port with a name, a layer and a
+rectangle. A device's ports are named as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Terminal
+   * - ``column0`` to ``columnN``
+     - met1
+     - the source and drain columns of an N-finger device from the left,
+       even columns being drains
+   * - ``gateF_top``, ``gateF_bottom``
+     - met1
+     - the gate contacts of finger F that Magic drew
+   * - ``well``
+     - nwell
+     - the n-well of a pfet
+
+Placing a device or a built cell in a layout returns an instance whose ports
+have already moved to where it was placed, so wiring at the level above reads
+positions from the instance and never adds offsets by hand. A built cell's
+ports are its labelled pins and any port that it defines without a label for
+the level above, such as the pads of a transmission gate's tiles.
+
+The SPICE writer has the same reach. Besides transistors it writes
+res_xhigh_po units of the kit's widths (0.35, 0.69, 1.41, 2.85 and 5.73 um),
+cap_mim_m3_1 units with the top plate first, and instances of other
+subcircuits, whose ports are connected by name and written in the child's
+order. A subcircuit's text holds each child's definition once, ahead of its
+own, so that a block's netlist and its layout can be written from one table
+of instances and nets.
 
 Guard ring
 ----------
@@ -72,8 +133,9 @@ encloses one 1/0.15 um device whose bulk is the ring's net.
      - drain, gate and source of the enclosed device, on met2
 
 A case is named ``guardring_KIND_WIDTHxHEIGHT``, with ``p`` for the decimal
-point. An inner box too small for its device with 0.3 um of clearance is
-refused with the least size that fits.
+point. The width and height lie on the 0.005 um grid, from 0.005 to 1000 um.
+An inner box too small for its device with 0.3 um of clearance is refused with
+the least size that fits.
 
 Transmission gate
 -----------------
@@ -102,7 +164,27 @@ come out on met2 or met3.
 
 The parameters are the wiring, the nfet width ``wn``, the pfet width ``wp``
 (per finger in the NOR2), the length ``l`` and, for the tgate wiring only,
-``well``. With ``well`` set the pfet's n-well and ring become the port
+``well``. Widths run from 0.42 to 100 um and the length from 0.15 to 100 um,
+all on the 0.01 um drawn grid. With ``well`` set the pfet's n-well and ring become the port
 ``well`` instead of ``vdd``, so that a bootstrapped switch can drive the well
 apart from the supply. A cell is named ``tgate_WIRING_nWN_pWP_lL``, with
 ``_well`` added for that option.
+
+Cases files
+-----------
+
+``python3 -m arrangelib.build CASES --out build`` builds every case of a TOML
+file into ``build/gds`` and ``build/spice``. Each generator is an array of
+tables, ``[[guardring]]`` or ``[[tgate]]``, one table a case. Every case is
+checked against the generator's declared parameters before anything is
+written. A missing key without a default, an unknown key, a value of the wrong
+type (a boolean or a string for a size, a number for ``well``), a size that is
+not finite or not positive, a size out of range or off its grid, two cases of
+one cell name, and a file with no cases each stop the run with one line that
+names the file, the case and the key. Any other failure, such as an output
+folder that cannot be written, is also reported in one line, and the exit code
+is 1.
+
+``tests/cases/refused.toml`` lists sizes off the drawn grid that once built a
+device larger than asked, and a test requires each to be refused. Their
+drawable neighbours are swept in ``tests/cases/primitives.toml``.

@@ -5,26 +5,37 @@ import pytest
 
 from arrangelib.build import build_cell, read_cases
 from arrangelib.devices import DeviceCache
+from arrangelib.primitives import GENERATORS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "primitives.toml"
+BUILD = ROOT / "build"
 
 
 def files_under(folder: Path) -> list[Path]:
     return [path for path in folder.rglob("*") if path.is_file()] if folder.exists() else []
 
 
-@pytest.fixture(scope="session")
-def device_cache(tmp_path_factory):
-    return DeviceCache(tmp_path_factory.mktemp("devices"))
+def newest_source() -> float:
+    sources = list((ROOT / "arrangelib").rglob("*.py")) + [CASES]
+    return max(path.stat().st_mtime for path in sources)
 
 
 @pytest.fixture(scope="session")
-def swept(tmp_path_factory, device_cache):
-    """Every case of the size sweep, built once into a folder of the test session."""
-    out = tmp_path_factory.mktemp("build")
-    cells = [build_cell(device_cache, out, generator, params) for generator, params in read_cases(CASES)]
-    return out, cells
+def device_cache():
+    return DeviceCache(BUILD / "devices")
+
+
+@pytest.fixture(scope="session")
+def swept(device_cache):
+    """Every case of the size sweep, as make layout left it in build/, rebuilt there only when missing or stale."""
+    cases = read_cases(CASES)
+    cells = [GENERATORS[generator].cell_name(**params) for generator, params in cases]
+    views = [BUILD / folder / f"{cell}.{folder}" for cell in cells for folder in ("gds", "spice")]
+    source = newest_source()
+    if not all(view.is_file() and view.stat().st_mtime >= source for view in views):
+        cells = [build_cell(device_cache, BUILD, generator, params) for generator, params in cases]
+    return BUILD, cells
 
 
 @pytest.fixture

@@ -1,7 +1,10 @@
+import json
+import shutil
+
 import gdstk
 import pytest
 
-from arrangelib.devices import DeviceCache, DeviceError
+from arrangelib.devices import DeviceCache, DeviceError, read_mos
 from arrangelib.kit import KitError, find_kit, find_magic
 from conftest import files_under
 
@@ -27,13 +30,28 @@ def test_size_just_below_minimum_is_refused(tmp_path, w, l, message):
 def test_minimum_size_is_drawn(tmp_path, magic_on_path):
     device = DeviceCache(tmp_path / "devices").mos("pfet_01v8", 0.42, 0.15)
     assert device.gds.is_file()
-    assert [pin.layer for pin in device.pins["bulk"]] == ["nwell"]
+    assert device.ports["well"].layer == "nwell"
+    assert device.ports["well"].rect.contains(device.ports["column0"].rect)
 
 
-def test_off_grid_width_is_refused(tmp_path):
+@pytest.mark.parametrize("w, l, message", [
+    (1.003, 0.15, "width 1.003 um cannot be drawn exactly.*nearest drawable values are 1 and 1.01 um"),
+    (0.555, 0.15, "width 0.555 um cannot be drawn exactly.*nearest drawable values are 0.55 and 0.56 um"),
+    (1.0, 0.155, "length 0.155 um cannot be drawn exactly.*nearest drawable values are 0.15 and 0.16 um"),
+    (7.035, 1.45, "width 7.035 um cannot be drawn exactly.*nearest drawable values are 7.03 and 7.04 um"),
+    (1.0, 1.475, "length 1.475 um cannot be drawn exactly.*nearest drawable values are 1.47 and 1.48 um"),
+])
+def test_size_off_the_drawn_grid_is_refused(tmp_path, w, l, message):
     cache = DeviceCache(tmp_path / "devices")
-    with pytest.raises(ValueError, match="not on the 0.005 um grid"):
-        cache.mos("nfet_01v8", 1.003, 0.15)
+    with pytest.raises(DeviceError, match=message):
+        cache.mos("nfet_01v8", w, l)
+    assert files_under(tmp_path) == []
+
+
+@pytest.mark.parametrize("w, l, nf", [("1", 0.15, 1), (1.0, True, 1), (1.0, 0.15, True), (1.0, 0.15, 1.0)])
+def test_size_of_the_wrong_type_is_refused(tmp_path, w, l, nf):
+    with pytest.raises(DeviceError, match="must be a"):
+        DeviceCache(tmp_path / "devices").mos("nfet_01v8", w, l, nf)
     assert files_under(tmp_path) == []
 
 
@@ -85,20 +103,19 @@ def test_terminals_follow_the_drawing(tmp_path, magic_on_path):
                     and p.bounding_box()[0][1] < -0.5), key=lambda p: p.bounding_box()[0][0])
     fingers = [(p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2 for p in polys
                if p.bounding_box()[1][1] > 0.5]
-    columns = [pin.rect.cx for pin in device.columns]
-    assert len(columns) == 3 and len(fingers) == 2
+    columns = [device.ports[f"column{index}"].rect.cx for index in range(3)]
+    assert "column3" not in device.ports and len(fingers) == 2
     assert columns[0] < fingers[0] < columns[1] < fingers[1] < columns[2]
-    assert [pin.finger for pin in device.pins["drain"]] == [0, 2]
-    assert device.gate(0, "bottom").rect.cy < 0 < device.gate(1, "top").rect.cy
-    with pytest.raises(DeviceError, match="no gate contact on the top"):
-        device.gate(0, "top")
+    assert device.ports["gate0_bottom"].rect.cy < 0 < device.ports["gate1_top"].rect.cy
+    assert "gate0_top" not in device.ports and "gate1_bottom" not in device.ports
+    assert "well" not in device.ports
 
 
 def test_cache_serves_a_drawn_device_without_magic(tmp_path, monkeypatch, magic_on_path):
     first = DeviceCache(tmp_path / "devices").mos("nfet_01v8", 1.0, 0.15)
     monkeypatch.setenv("MAGIC", "magic-that-is-not-installed")
     again = DeviceCache(tmp_path / "devices").mos("nfet_01v8", 1.0, 0.15)
-    assert again.pins == first.pins and again.bbox == first.bbox
+    assert again.ports == first.ports and again.bbox == first.bbox
 
 
 def test_names_differ_per_parameter_set(tmp_path, magic_on_path):
@@ -107,3 +124,68 @@ def test_names_differ_per_parameter_set(tmp_path, magic_on_path):
              cache.mos("nfet_01v8", 1.0, 0.15, top=False).name, cache.mos("nfet_01v8", 2.0, 0.15).name,
              cache.mos("pfet_01v8", 1.0, 0.15).name}
     assert len(names) == 5
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pristine")
+    device = DeviceCache(folder).mos("nfet_01v8", 1.0, 0.15)
+    return folder, device.name
+
+
+def damaged_copy(tmp_path, drawn, suffix, damage):
+    folder, name = drawn
+    cache = tmp_path / "devices"
+    shutil.copytree(folder, cache)
+    path = cache / f"{name}{suffix}"
+    damage(path)
+    return cache, name, path
+
+
+def truncate(path):
+    path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+
+
+def resize_diffusion(path):
+    library = gdstk.read_gds(str(path))
+    for polygon in library.cells[0].polygons:
+        if (polygon.layer, polygon.datatype) == (65, 20):
+            polygon.scale(1.0, 1.01, polygon.bounding_box()[0])
+    library.write_gds(str(path))
+
+
+def alter_record(path):
+    record = json.loads(path.read_text())
+    record["params"]["w"] = 1.01
+    path.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("suffix, damage", [
+    (".gds", lambda path: path.write_bytes(b"")),
+    (".gds", truncate),
+    (".gds", resize_diffusion),
+    (".gds", lambda path: path.unlink()),
+    (".json", lambda path: path.write_text("")),
+    (".json", truncate),
+    (".json", alter_record),
+    (".json", lambda path: path.unlink()),
+], ids=["empty gds", "truncated gds", "resized gds", "missing gds",
+        "empty record", "truncated record", "altered record", "missing record"])
+def test_damaged_cache_entry_is_redrawn_and_named(tmp_path, drawn, capsys, magic_on_path, suffix, damage):
+    cache, name, path = damaged_copy(tmp_path, drawn, suffix, damage)
+    device = DeviceCache(cache).mos("nfet_01v8", 1.0, 0.15)
+    said = capsys.readouterr().err
+    assert f"replacing the cached {path}, which cannot be used" in said, said
+    assert device.ports == DeviceCache(drawn[0]).mos("nfet_01v8", 1.0, 0.15).ports
+    DeviceCache(cache).mos("nfet_01v8", 1.0, 0.15)
+    assert capsys.readouterr().err == ""
+
+
+def test_drawn_size_must_equal_the_request(drawn, magic_on_path):
+    folder, name = drawn
+    device = DeviceCache(folder).mos("nfet_01v8", 1.0, 0.15)
+    for key, asked, message in (("w", 1.01, "drawn width 1 um differs from the 1.01 um asked"),
+                                ("w", 0.99, "drawn width 1 um differs from the 0.99 um asked"),
+                                ("l", 0.16, "drawn length 0.15 um differs from the 0.16 um asked")):
+        with pytest.raises(DeviceError, match=message):
+            read_mos(name, "nfet_01v8", {**device.params, key: asked}, device.gds)

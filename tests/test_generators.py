@@ -1,3 +1,4 @@
+import inspect
 import re
 import tomllib
 
@@ -7,8 +8,12 @@ import pytest
 from arrangelib import build
 from arrangelib.build import read_cases
 from arrangelib.devices import DeviceError
+from arrangelib.geometry import Rect
+from arrangelib.kit import SKY130_RULES
+from arrangelib.primitives import GENERATORS
 from arrangelib.primitives.guardring import build_guardring
 from arrangelib.primitives.tgate import build_tgate
+from arrangelib.primitives.tile import new_tile
 from conftest import CASES, ROOT, files_under
 
 
@@ -31,9 +36,11 @@ def test_every_case_has_three_sizes():
     for generator, params in read_cases(CASES):
         key = (generator, params.get("wiring") or params.get("kind"))
         counts[key] = counts.get(key, 0) + 1
-    assert counts == {("guardring", "ptap"): 3, ("guardring", "ntap"): 3, ("tgate", "tgate"): 3,
-                      ("tgate", "inverter"): 3, ("tgate", "nor2"): 3}
+    assert all(counts.get(key, 0) >= 3 for key in [("guardring", "ptap"), ("guardring", "ntap"), ("tgate", "tgate"),
+                                                   ("tgate", "inverter"), ("tgate", "nor2")]), counts
     assert any(params.get("well") for _, params in read_cases(CASES))
+    assert any(0.26 <= params["l"] <= 0.40 for generator, params in read_cases(CASES)
+               if generator == "tgate" and params["wiring"] == "nor2")
 
 
 def test_subcircuit_ports_equal_layout_labels(swept):
@@ -101,23 +108,6 @@ def test_nor2_pull_up_is_a_series_stack(device_cache):
     assert pull_up == [["mid", "a", "vdd", "vdd"], ["y", "b", "mid", "vdd"]]
 
 
-@pytest.mark.parametrize("text, message", [
-    ("[[guardring]\nkind = 'ptap'", "cannot read cases"),
-    ("[[guardring]]\nkind = 'ptap'\nwidth = 3.0\n", "misses \\['height'\\]"),
-    ("[[guardring]]\nkind = 'ptap'\nwidth = 3.0\nheight = 3.0\ncolour = 1\n", "unknown keys \\['colour'\\]"),
-    ("[[mirror9]]\nkind = 'ptap'\n", "unknown generator 'mirror9'"),
-])
-def test_garbled_cases_are_refused(tmp_path, text, message):
-    path = tmp_path / "cases.toml"
-    path.write_text(text)
-    with pytest.raises(ValueError, match=message):
-        read_cases(path)
-
-
-def test_missing_cases_file_fails(tmp_path, capsys):
-    assert build.main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "build")]) == 1
-    assert "cannot read cases" in capsys.readouterr().err
-    assert files_under(tmp_path / "build") == []
 
 
 def test_wrong_kit_writes_nothing(tmp_path, capsys):
@@ -132,3 +122,35 @@ def test_failed_generator_leaves_no_cell(tmp_path, capsys):
     assert build.main([str(path), "--out", str(tmp_path / "build")]) == 1
     assert "cannot hold its device" in capsys.readouterr().err
     assert not (tmp_path / "build" / "gds").exists() or files_under(tmp_path / "build" / "gds") == []
+
+
+def test_registry_declares_every_parameter_of_every_generator():
+    for name, generator in GENERATORS.items():
+        accepted = list(inspect.signature(generator.build).parameters)[1:]
+        assert accepted == list(generator.params), name
+        assert list(inspect.signature(generator.cell_name).parameters) == accepted, name
+        assert all(hasattr(kind, "check") for kind in generator.params.values()), name
+    assert {name: generator.sensitive for name, generator in GENERATORS.items()} == {
+        "guardring": False, "tgate": False}
+
+
+@pytest.mark.parametrize("l, grown", [(0.15, 0), (0.26, 2), (0.3, 2), (0.4, 2), (0.42, 0)])
+def test_unused_gate_contacts_reach_the_met1_area(device_cache, l, grown):
+    device = device_cache.mos("nfet_01v8", 1.0, l, 2)
+    tile = new_tile("area_case", SKY130_RULES, device, "ptap")
+    tile.gate_pad("a", 0, "bottom", upper="met3", x=-2.0)
+    tile.gate_pad("b", 1, "top", upper="met3", x=2.0)
+    before = len(tile.layout.cell.polygons)
+    tile.finish()
+    added = tile.layout.cell.polygons[before:]
+    assert len(added) == grown
+    least = SKY130_RULES.area["met1"]
+    for name in ("gate0_top", "gate1_bottom"):
+        if name not in device.ports:
+            continue
+        contact = device.ports[name].rect
+        covers = [polygon for polygon in added if polygon.area() >= least - 1e-9
+                  and Rect(*polygon.bounding_box()[0], *polygon.bounding_box()[1]).contains(contact)]
+        assert covers or contact.width * contact.height >= least, (l, name)
+    with pytest.raises(ValueError, match="after the tile was finished"):
+        tile.gate_pad("c", 0, "top")

@@ -43,7 +43,7 @@ def test_off_grid_shapes_are_refused():
     with pytest.raises(ValueError, match="not on the 0.005 um grid"):
         layout.rect("met1", Rect(0, 0, 1.001, 1))
     with pytest.raises(ValueError, match="not on the 0.005 um grid"):
-        layout.place(layout.cell, 0.0025, 0)
+        layout.place(Layout("child", SKY130_RULES), 0.0025, 0)
 
 
 def test_snapping_never_shrinks_a_shape():
@@ -61,11 +61,57 @@ def test_port_is_labelled_once_with_text_and_pin():
     assert layer_boxes(layout, 69, 16)
     with pytest.raises(ValueError, match="port a is labelled twice"):
         layout.label("a", "met2", Rect(0, 0, 0.3, 0.3))
+    with pytest.raises(ValueError, match="port a is labelled twice"):
+        layout.label("a")
+
+
+def test_defined_port_is_labelled_where_it_lies():
+    layout = Layout("port_case", SKY130_RULES)
+    layout.add_port("b", "met1", Rect(1, 1, 1.5, 1.2))
+    assert layout.cell.labels == []
+    layout.label("b")
+    (label,) = layout.cell.labels
+    assert label.text == "b" and label.origin == pytest.approx((1.25, 1.1))
+    ((x0, y0), (x1, y1)), = layer_boxes(layout, 68, 16)
+    assert (x0, y0, x1, y1) == pytest.approx((1, 1, 1.5, 1.2))
+    with pytest.raises(ValueError, match="port b is defined twice"):
+        layout.add_port("b", "met1", Rect(0, 0, 1, 1))
+    with pytest.raises(ValueError, match="port c has no shape to label"):
+        layout.label("c")
+
+
+def test_placed_cell_brings_its_ports_moved():
+    child = Layout("child_case", SKY130_RULES)
+    child.rect("met1", Rect(0, 0, 1, 0.5))
+    child.add_port("a", "met1", Rect(0, 0, 0.5, 0.5))
+    child.add_port("b", "met1", Rect(0.5, 0, 1, 0.5))
+    parent = Layout("parent_case", SKY130_RULES)
+    left = parent.place(child)
+    right = parent.place(child, 3.0, -1.5)
+    assert left.port("a").rect == Rect(0, 0, 0.5, 0.5)
+    assert right.port("a").rect == Rect(3.0, -1.5, 3.5, -1.0)
+    assert right.port("b").rect == Rect(3.5, -1.5, 4.0, -1.0)
+    assert right.bbox == Rect(3.0, -1.5, 4.0, -1.0)
+    assert child.ports["a"].rect == Rect(0, 0, 0.5, 0.5)
+    assert [reference.origin for reference in parent.cell.references] == [(0, 0), (3.0, -1.5)]
+    with pytest.raises(ValueError, match="child_case has no port c; its ports are a, b"):
+        right.port("c")
 
 
 def test_negative_rectangle_is_refused():
     with pytest.raises(ValueError, match="negative size"):
         Rect(1, 0, 0, 1)
+
+
+def test_placed_device_brings_its_terminals_moved(device_cache):
+    device = device_cache.mos("nfet_01v8", 1.0, 0.15, 2)
+    layout = Layout("device_case", SKY130_RULES)
+    placed = layout.place(device, 2.0, 1.0)
+    assert sorted(placed.ports) == sorted(device.ports)
+    for name, port in device.ports.items():
+        assert placed.port(name).rect == port.rect.moved(2.0, 1.0)
+        assert placed.port(name).layer == port.layer
+    assert placed.bbox == device.bbox.moved(2.0, 1.0)
 
 
 def test_subcircuit_refuses_a_blank_net():
@@ -78,3 +124,54 @@ def test_subcircuit_refuses_a_blank_net():
         "XMN1 a g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1",
         ".ends net_case",
     ]
+
+
+def test_subcircuit_writes_kit_resistors_and_capacitors():
+    circuit = Subcircuit("passive_case", ["a", "b", "vss"])
+    circuit.resistor(0.69, "a", "m", "vss", 10.0)
+    circuit.resistor(5.73, "m", "b", "vss", 2.5)
+    circuit.mim("a", "b", 5.0, 10.0)
+    assert circuit.lines == [
+        "XR1 a m vss sky130_fd_pr__res_xhigh_po_0p69 L=10",
+        "XR2 m b vss sky130_fd_pr__res_xhigh_po_5p73 L=2.5",
+        "XC1 a b sky130_fd_pr__cap_mim_m3_1 W=5 L=10",
+    ]
+    with pytest.raises(ValueError, match="no width 0.7; the kit's widths are 0.35, 0.69, 1.41, 2.85, 5.73 um"):
+        circuit.resistor(0.7, "a", "b", "vss", 10.0)
+    with pytest.raises(ValueError, match="bad net name"):
+        circuit.mim("a", "b c", 5.0, 5.0)
+
+
+def test_subcircuit_instances_take_the_child_port_order():
+    child = Subcircuit("child_case", ["d", "g", "s"])
+    child.mos("nfet_01v8", "d", "g", "s", "s", 1.0, 0.15)
+    parent = Subcircuit("parent_case", ["in", "out", "vss"])
+    parent.instance("first", child, {"s": "vss", "g": "in", "d": "mid"})
+    parent.instance("second", child, {"g": "mid", "d": "out", "s": "vss"})
+    assert parent.lines == ["Xfirst mid in vss child_case", "Xsecond out mid vss child_case"]
+    text = parent.text()
+    assert text.count(".subckt child_case d g s") == 1
+    assert text.index(".ends child_case") < text.index(".subckt parent_case in out vss")
+
+
+@pytest.mark.parametrize("nets, message", [
+    ({"d": "a", "g": "b"}, r"leaves \['s'\] unconnected"),
+    ({"d": "a", "g": "b", "s": "c", "x": "d"}, r"unknown ports \['x'\]"),
+    ({"d": "a", "g": "", "s": "c"}, "bad net name"),
+])
+def test_subcircuit_instance_must_connect_every_port(nets, message):
+    child = Subcircuit("child_case", ["d", "g", "s"])
+    parent = Subcircuit("parent_case", ["a"])
+    with pytest.raises(ValueError, match=message):
+        parent.instance("first", child, nets)
+
+
+def test_subcircuit_refuses_two_instances_of_one_name_and_two_children_of_one_name():
+    child = Subcircuit("child_case", ["a"])
+    other = Subcircuit("child_case", ["a", "b"])
+    parent = Subcircuit("parent_case", ["a", "b"])
+    parent.instance("first", child, {"a": "a"})
+    with pytest.raises(ValueError, match="instance Xfirst is named twice"):
+        parent.instance("first", child, {"a": "b"})
+    with pytest.raises(ValueError, match="two different subcircuits are named child_case"):
+        parent.instance("second", other, {"a": "a", "b": "b"})

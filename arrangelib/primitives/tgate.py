@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 from ..devices import DeviceCache, DeviceError, number_name
-from ..geometry import Layout, Rect, snap
+from ..geometry import Instance, Layout, Rect, snap
 from ..spice import Subcircuit
 from .tile import Tile, new_tile, stack_tiles
 
@@ -21,6 +21,8 @@ def build_tgate(devices: DeviceCache, wiring: str, wn: float, wp: float, l: floa
         raise DeviceError("a separate n-well port is offered for the tgate wiring only")
     name = tgate_name(wiring, wn, wp, l, well)
     rules = devices.kit.rules
+
+    # one tile for each device
     if wiring == "nor2":
         nfet = devices.mos("nfet_01v8", wn, l, 2)
         pfet = devices.mos("pfet_01v8", wp, l, 2)
@@ -29,18 +31,23 @@ def build_tgate(devices: DeviceCache, wiring: str, wn: float, wp: float, l: floa
         pfet = devices.mos("pfet_01v8", wp, l, 1, top=True, bottom=False)
     lower = new_tile(f"{name}_nfet", rules, nfet, "ptap")
     upper = new_tile(f"{name}_pfet", rules, pfet, "ntap")
+
+    # pads inside the tiles, then rings of one width
     wire = {"tgate": _wire_tgate, "inverter": _wire_inverter, "nor2": _wire_nor2}[wiring]
     ports, finish = wire(lower, upper)
     offset, low_inner, high_inner = stack_tiles(lower, upper)
     lower.close(low_inner)
     upper.close(high_inner)
+
+    # both tiles placed, joined and labelled
     top = Layout(name, rules)
-    top.place(lower.layout.cell, 0, 0)
-    top.place(upper.layout.cell, 0, offset)
-    finish(top, offset)
+    low = top.place(lower.layout, 0, 0)
+    high = top.place(upper.layout, 0, offset)
+    finish(top, low, high)
     supply = "well" if well else "vdd"
-    top.label("vss", "met1", lower.ring.metal[0])
-    top.label(supply, "met1", upper.ring.metal[1].moved(0, offset))
+    top.label("vss", "met1", low.port("ring_bottom").rect)
+    top.label(supply, "met1", high.port("ring_top").rect)
+
     circuit = Subcircuit(name, [supply if port == "vdd" else port for port in ports])
     _devices(circuit, wiring, wn, wp, l, supply)
     return top, circuit
@@ -60,10 +67,10 @@ def _devices(circuit: Subcircuit, wiring: str, wn: float, wp: float, l: float, s
         circuit.mos("pfet_01v8", "y", "b", "mid", "vdd", wp, l)
 
 
-def _vertical(top: Layout, layer: str, lower: Rect, upper: Rect, offset: float, width: float) -> Rect:
+def _vertical(top: Layout, layer: str, low: Instance, high: Instance, port: str, width: float) -> Rect:
+    lower, upper = low.port(port).rect, high.port(port).rect
     x = snap(lower.cx)
-    points = [(x, snap(lower.cy)), (x, snap(upper.cy + offset))]
-    return top.wire(layer, points, width)[0]
+    return top.wire(layer, [(x, snap(lower.cy)), (x, snap(upper.cy))], width)[0]
 
 
 def _wire_tgate(lower: Tile, upper: Tile):
@@ -73,11 +80,11 @@ def _wire_tgate(lower: Tile, upper: Tile):
     lower.gate_pad("en", 0, "bottom")
     upper.gate_pad("en_b", 0, "top")
 
-    def finish(top: Layout, offset: float) -> None:
+    def finish(top: Layout, low: Instance, high: Instance) -> None:
         for port in ("a", "b"):
-            top.label(port, "met2", _vertical(top, "met2", lower.pads[port], upper.pads[port], offset, 0.2))
-        top.label("en", "met2", lower.pads["en"])
-        top.label("en_b", "met2", upper.pads["en_b"].moved(0, offset))
+            top.label(port, "met2", _vertical(top, "met2", low, high, port, 0.2))
+        top.label("en", "met2", low.port("en").rect)
+        top.label("en_b", "met2", high.port("en_b").rect)
 
     return ["a", "b", "en", "en_b", "vdd", "vss"], finish
 
@@ -89,17 +96,20 @@ def _wire_inverter(lower: Tile, upper: Tile):
     lower.gate_pad("a", 0, "bottom", upper="met3")
     upper.gate_pad("a", 0, "top", upper="met3")
 
-    def finish(top: Layout, offset: float) -> None:
-        top.label("y", "met2", _vertical(top, "met2", lower.pads["y"], upper.pads["y"], offset, 0.2))
-        top.label("a", "met3", _vertical(top, "met3", lower.pads["a"], upper.pads["a"], offset, 0.3))
+    def finish(top: Layout, low: Instance, high: Instance) -> None:
+        top.label("y", "met2", _vertical(top, "met2", low, high, "y", 0.2))
+        top.label("a", "met3", _vertical(top, "met3", low, high, "a", 0.3))
 
     return ["a", "y", "vdd", "vss"], finish
 
 
 def _wire_nor2(lower: Tile, upper: Tile):
-    columns = lower.device.columns + upper.device.columns
-    left = snap(min(column.rect.x0 for column in columns) - 0.35)
-    right = snap(max(column.rect.x1 for column in columns) + 0.35)
+    # The gate stacks stand 0.35 um beyond the outer columns: half of the 0.32 um via1 landing
+    # and the 0.14 um met1 space, with 0.05 um to spare.
+    columns = [tile.column(index) for tile in (lower, upper) for index in range(3)]
+    left = snap(min(column.x0 for column in columns) - 0.35)
+    right = snap(max(column.x1 for column in columns) + 0.35)
+
     lower.column_strap(0, "left")
     lower.column_strap(2, "right")
     lower.column_pad("y", 1)
@@ -109,12 +119,11 @@ def _wire_nor2(lower: Tile, upper: Tile):
         tile.gate_pad("a", 0, "bottom", upper="met3", x=left)
         tile.gate_pad("b", 1, "top", upper="met3", x=right)
 
-    def finish(top: Layout, offset: float) -> None:
+    def finish(top: Layout, low: Instance, high: Instance) -> None:
         for port in ("a", "b"):
-            top.label(port, "met3", _vertical(top, "met3", lower.pads[port], upper.pads[port], offset, 0.3))
-        start, end = lower.pads["y"], upper.pads["y"].moved(0, offset)
+            top.label(port, "met3", _vertical(top, "met3", low, high, port, 0.3))
+        start, end = low.port("y").rect, high.port("y").rect
         points = [(snap(start.cx), snap(start.cy)), (snap(start.cx), snap(end.cy)), (snap(end.cx), snap(end.cy))]
-        rects = top.wire("met2", points, 0.2)
-        top.label("y", "met2", rects[0])
+        top.label("y", "met2", top.wire("met2", points, 0.2)[0])
 
     return ["a", "b", "y", "vdd", "vss"], finish

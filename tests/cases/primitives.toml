@@ -84,3 +84,56 @@ wiring = "nor2"
 wn = 1.0
 wp = 2.0
 l = 0.5
+
+# the refused sizes of tests/cases/refused.toml, each moved to a drawable neighbour
+
+[[tgate]]
+wiring = "tgate"
+wn = 7.04
+wp = 3.49
+l = 1.45
+well = true
+
+[[tgate]]
+wiring = "tgate"
+wn = 0.56
+wp = 0.56
+l = 0.16
+
+[[tgate]]
+wiring = "inverter"
+wn = 0.49
+wp = 4.96
+l = 1.48
+
+[[tgate]]
+wiring = "inverter"
+wn = 6.04
+wp = 2.04
+l = 0.32
+
+[[tgate]]
+wiring = "nor2"
+wn = 6.84
+wp = 3.03
+l = 0.42
+
+# NOR2 lengths at which Magic contacts both ends of both fingers and two contacts go unused
+
+[[tgate]]
+wiring = "nor2"
+wn = 1.0
+wp = 2.0
+l = 0.26
+
+[[tgate]]
+wiring = "nor2"
+wn = 1.0
+wp = 2.0
+l = 0.3
+
+[[tgate]]
+wiring = "nor2"
+wn = 1.0
+wp = 2.0
+l = 0.4

@@ -1,0 +1,118 @@
+import tomllib
+
+import pytest
+
+from arrangelib import build
+from arrangelib.build import CaseError, check_cases
+from arrangelib.primitives import GENERATORS
+from conftest import ROOT, files_under
+
+RING = "[[guardring]]\nkind = 'ptap'\nwidth = 3.0\nheight = 3.0\n"
+GATE = "[[tgate]]\nwiring = 'tgate'\nwn = 1.0\nwp = 2.0\nl = 0.15\n"
+
+
+def run_build(tmp_path, capsys, text):
+    """Build a cases file into a folder that already holds one file, and return the exit code and stderr."""
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    out = tmp_path / "build"
+    out.mkdir()
+    (out / "kept").write_text("")
+    code = build.main([str(path), "--out", str(out)])
+    error = capsys.readouterr().err
+    return code, error, files_under(out) == [out / "kept"]
+
+
+@pytest.mark.parametrize("text, case, key, message", [
+    (RING.replace("3.0\nh", "'3'\nh"), "guardring case 1", "width", "must be a number, not '3'"),
+    (RING.replace("width = 3.0", "width = inf"), "guardring case 1", "width", "must be finite"),
+    (RING.replace("width = 3.0", "width = nan"), "guardring case 1", "width", "must be finite"),
+    (RING.replace("width = 3.0", "width = 0.0"), "guardring case 1", "width", "must be positive"),
+    (RING.replace("width = 3.0", "width = -3.0"), "guardring case 1", "width", "must be positive"),
+    (RING.replace("width = 3.0", "width = 1001.0"), "guardring case 1", "width", "outside 0.005 to 1000 um"),
+    (RING.replace("width = 3.0", "width = 3.003"), "guardring case 1", "width", "not on the 0.005 um grid"),
+    (RING.replace("'ptap'", "'nwell'"), "guardring case 1", "kind", "must be one of ptap, ntap"),
+    (RING.replace("'ptap'", "1"), "guardring case 1", "kind", "must be one of ptap, ntap"),
+    (RING + GATE.replace("l = 0.15", "l = true"), "tgate case 1", "l", "must be a number, not True"),
+    (GATE + GATE.replace("wn = 1.0", "wn = '1.0'"), "tgate case 2", "wn", "must be a number, not '1.0'"),
+    (GATE + "well = 'no'\n", "tgate case 1", "well", "must be true or false, not 'no'"),
+    (GATE + "well = 1\n", "tgate case 1", "well", "must be true or false, not 1"),
+    (GATE.replace("wn = 1.0", "wn = 0.41"), "tgate case 1", "wn", "outside 0.42 to 100 um"),
+    (GATE.replace("l = 0.15", "l = 0.145"), "tgate case 1", "l", "outside 0.15 to 100 um"),
+    (GATE.replace("l = 0.15", "l = 0.155"), "tgate case 1", "l", "nearest drawable values are 0.15 and 0.16 um"),
+    (GATE.replace("wn = 1.0", "wn = inf"), "tgate case 1", "wn", "must be finite"),
+    (GATE.replace("wiring = 'tgate'", "wiring = 'nand2'"), "tgate case 1", "wiring", "must be one of tgate"),
+    (GATE.replace("l = 0.15\n", ""), "tgate case 1", "l", "is missing"),
+    (GATE + "colour = 1\n", "tgate case 1", "colour", "unknown key"),
+])
+def test_bad_value_names_file_case_and_key(tmp_path, capsys, text, case, key, message):
+    code, error, untouched = run_build(tmp_path, capsys, text)
+    assert code == 1 and untouched
+    assert error.count("\n") == 1, error
+    assert f"cases.toml: {case}: " in error and f"key {key!r}" in error and message in error, error
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no cases"),
+    ("# nothing here\n", "no cases"),
+    ("guardring = 3\n", "guardring must be a list of cases, written [[guardring]]"),
+    ("[guardring]\nkind = 'ptap'\n", "guardring must be a list of cases"),
+    ("[[guardring]\nkind = 'ptap'", "cannot read cases"),
+    ("[[mirror9]]\nkind = 'ptap'\n", "unknown generator 'mirror9'"),
+    (RING + RING, "guardring case 2: cell guardring_ptap_3x3 is already made by guardring case 1"),
+])
+def test_garbled_cases_file_fails_in_one_line(tmp_path, capsys, text, message):
+    code, error, untouched = run_build(tmp_path, capsys, text)
+    assert code == 1 and untouched
+    assert error.count("\n") == 1 and message in error, error
+
+
+def test_missing_cases_file_fails(tmp_path, capsys):
+    assert build.main([str(tmp_path / "absent.toml"), "--out", str(tmp_path / "build")]) == 1
+    error = capsys.readouterr().err
+    assert "cannot read cases" in error and error.count("\n") == 1
+    assert files_under(tmp_path / "build") == []
+
+
+def test_unwritable_output_fails_in_one_line(tmp_path, capsys):
+    path = tmp_path / "cases.toml"
+    path.write_text(RING)
+    blocker = tmp_path / "build"
+    blocker.write_text("")
+    assert build.main([str(path), "--out", str(blocker)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("error: ") and error.count("\n") == 1 and str(blocker) in error, error
+
+
+def test_read_only_output_fails_in_one_line(tmp_path, capsys, monkeypatch):
+    # tests may run as root, which writes through a read-only mode, so the refusal is raised by hand
+    def refuse(self, *args, **kwargs):
+        raise PermissionError(13, "Permission denied", str(self))
+    monkeypatch.setattr(build.Path, "mkdir", refuse)
+    path = tmp_path / "cases.toml"
+    path.write_text(RING)
+    assert build.main([str(path), "--out", str(tmp_path / "build")]) == 1
+    error = capsys.readouterr().err
+    assert "Permission denied" in error and error.count("\n") == 1, error
+
+
+def test_unforeseen_failure_is_one_line(tmp_path, capsys, monkeypatch):
+    def broken(*args, **kwargs):
+        raise RuntimeError("first line\nsecond line")
+    generator = GENERATORS["guardring"]
+    monkeypatch.setitem(GENERATORS, "guardring", generator.__class__(broken, generator.cell_name,
+                                                                     generator.params, generator.sensitive))
+    path = tmp_path / "cases.toml"
+    path.write_text(RING)
+    assert build.main([str(path), "--out", str(tmp_path / "build")]) == 1
+    assert capsys.readouterr().err == "error: RuntimeError: first line second line\n"
+
+
+def test_every_refused_size_names_its_drawable_neighbours():
+    data = tomllib.loads((ROOT / "tests" / "cases" / "refused.toml").read_text())
+    assert len(data["tgate"]) >= 4 and {entry["wiring"] for entry in data["tgate"]} >= {"tgate", "nor2"}
+    for entry in data["tgate"]:
+        with pytest.raises(CaseError, match="cannot be drawn exactly.*nearest drawable values"):
+            check_cases({"tgate": [entry]}, "refused.toml")
+        moved = {key: round(value, 2) if isinstance(value, float) else value for key, value in entry.items()}
+        assert check_cases({"tgate": [moved]}, "refused.toml")

@@ -2,14 +2,14 @@
 
 arrangelib is a set of SKY130 analog layout primitives and, built only from them, a multivibrator voltage-to-frequency converter (VFC) with a bootstrapped sample-and-hold ahead of it. A sensor voltage of 0.6 to 1.8 V becomes a rail-to-rail square wave of a few MHz that a microcontroller timer counts.
 
-Each primitive generator writes one GDS cell and a matching SPICE subcircuit from the same parameters. The subcircuit is written from the parameters, never extracted from the layout. Transistors are drawn by Magic's sky130 device generators and cached per parameter set under build/devices. Placement, guard rings and wiring are drawn with gdstk.
+Each primitive generator writes one GDS cell and a matching SPICE subcircuit from the same parameters. The subcircuit is written from the parameters, never extracted from the layout. Transistors are drawn by Magic's sky130 device generators, checked against the size asked, and cached per parameter set under build/devices. Placement, guard rings and wiring are drawn with gdstk.
 
 ## Status
 
 | Part | State |
 | --- | --- |
 | guardring (p-tap in substrate, n-tap in n-well) | built, six swept cases |
-| tgate (transmission gate, inverter, NOR2, optional n-well port) | built, nine swept cases |
+| tgate (transmission gate, inverter, NOR2, optional n-well port) | built, seventeen swept cases |
 | mirror, diffpair, caparray, resarray | not built |
 | vfc, sample_hold | not built |
 
@@ -23,7 +23,7 @@ After cloning, with the sign-off lock copied in (`make lock`):
 | --- | --- |
 | `make signoff` | builds every layout and netlist from source, then runs `signoff run signoff/vfc.toml` |
 | `make test` | builds every layout, runs the unit tests, then the same sign-off |
-| `make layout` | builds the cases of tests/cases/primitives.toml into build/gds and build/spice |
+| `make layout` | checks every case of tests/cases/primitives.toml, then builds them into build/gds and build/spice |
 | `make lock` | copies the locked specification beside the project's files |
 
 CI runs .ci/run, which installs what these commands use and calls `make test`.
