@@ -20,7 +20,7 @@ class CaseError(ValueError):
 def read_cases(path: Path) -> list[tuple[str, dict]]:
     try:
         data = tomllib.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, RecursionError) as error:
         raise CaseError(f"cannot read cases from {path}: {error}") from error
     return check_cases(data, path)
 
@@ -33,6 +33,8 @@ def check_cases(data: dict, path) -> list[tuple[str, dict]]:
             raise CaseError(f"{path}: unknown generator {generator!r}; known are {', '.join(GENERATORS)}")
         if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
             raise CaseError(f"{path}: {generator} must be a list of cases, written [[{generator}]]")
+        if not entries:
+            raise CaseError(f"{path}: {generator} has no cases")
         for number, entry in enumerate(entries, 1):
             where = f"{path}: {generator} case {number}"
             try:
@@ -60,13 +62,23 @@ def _write(path: Path, write) -> None:
         raise
 
 
-def build_cell(devices: DeviceCache, out: Path, generator: str, params: dict) -> str:
-    layout, circuit = GENERATORS[generator].build(devices, **params)
+def write_cell(out: Path, layout, circuit) -> str:
     for folder in ("gds", "spice"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     _write(out / "gds" / f"{layout.name}.gds", layout.write)
     _write(out / "spice" / f"{layout.name}.spice", lambda name: Path(name).write_text(circuit.text()))
     return layout.name
+
+
+def build_cell(devices: DeviceCache, out: Path, generator: str, params: dict) -> str:
+    return write_cell(out, *GENERATORS[generator].build(devices, **params))
+
+
+def one_line(error: BaseException) -> str:
+    """An error's message on one line; only an unforeseen kind of error is named."""
+    text = " ".join(str(error).split()) or "no message"
+    known = isinstance(error, (ValueError, KitError, OSError))
+    return text if known else f"{type(error).__name__}: {text}"
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -78,13 +90,26 @@ def main(argv: list[str] | None = None) -> int:
     try:
         cases = read_cases(arguments.cases)
         devices = DeviceCache(arguments.out / "devices", find_kit(arguments.kit))
-        for generator, params in cases:
-            print(build_cell(devices, arguments.out, generator, params))
     except Exception as error:
-        # every failure is one line; only an unforeseen one names its type
-        text = " ".join(str(error).split()) or "no message"
-        known = isinstance(error, (ValueError, KitError, OSError))
-        print(f"error: {text}" if known else f"error: {type(error).__name__}: {text}", file=sys.stderr)
+        print(f"error: {one_line(error)}", file=sys.stderr)
+        return 1
+
+    # every cell is built before any is written, so that a failed case leaves no cell of this run
+    built, counts = [], {}
+    for generator, params in cases:
+        counts[generator] = counts.get(generator, 0) + 1
+        try:
+            built.append(GENERATORS[generator].build(devices, **params))
+        except Exception as error:
+            print(f"error: {arguments.cases}: {generator} case {counts[generator]}: {one_line(error)}",
+                  file=sys.stderr)
+            return 1
+
+    try:
+        for layout, circuit in built:
+            print(write_cell(arguments.out, layout, circuit))
+    except Exception as error:
+        print(f"error: {one_line(error)}", file=sys.stderr)
         return 1
     return 0
 

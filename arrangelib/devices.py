@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import shutil
@@ -41,6 +42,7 @@ class Device:
     kind: str
     params: dict
     gds: Path
+    digest: str
     bbox: Rect
     ports: dict[str, Port] = field(default_factory=dict)
     _cell: gdstk.Cell | None = None
@@ -59,6 +61,7 @@ class Device:
             "name": self.name,
             "kind": self.kind,
             "params": self.params,
+            "sha256": self.digest,
             "bbox": self.bbox.as_list(),
             "ports": [{"name": port.name, "layer": port.layer, "rect": port.rect.as_list()}
                       for port in self.ports.values()],
@@ -134,19 +137,25 @@ class DeviceCache:
         try:
             data = json.loads(record.read_text())
         except (OSError, ValueError) as error:
-            return self._discard(record, error)
+            return self._discard(record, error, gds)
         try:
             device = read_mos(name, kind, params, gds)
         except (OSError, ValueError) as error:
-            return self._discard(gds, error)
+            return self._discard(gds, error, record)
         if json.loads(json.dumps(device.to_json())) != data:
-            return self._discard(record, "it does not match the GDS")
+            return self._discard(record, f"it does not match {gds.name}", gds)
         return device
 
     @staticmethod
-    def _discard(path: Path, reason) -> None:
+    def _discard(path: Path, reason, partner: Path) -> None:
+        """Remove a damaged pair, whatever now stands at its paths, and name the file at fault."""
         reason = str(reason).splitlines()[0] if str(reason) else type(reason).__name__
         print(f"arrangelib: replacing the cached {path}, which cannot be used: {reason}", file=sys.stderr)
+        for stale in (path, partner):
+            if stale.is_dir() and not stale.is_symlink():
+                shutil.rmtree(stale)
+            elif stale.exists() or stale.is_symlink():
+                stale.unlink()
         return None
 
     def _draw(self, name: str, kind: str, params: dict) -> Device:
@@ -192,6 +201,7 @@ def _rects(cell: gdstk.Cell, layer: str) -> list[Rect]:
 
 def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
     """Find the terminals of a drawn transistor from its layers, and refuse one not drawn at the size asked."""
+    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
     cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
     if name not in cells:
         raise DeviceError(f"{gds.name} holds no cell {name}")
@@ -234,4 +244,5 @@ def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
     if well:
         ports += [Port("well", well, Rect.bounding(_rects(cell, well)))]
     (x0, y0), (x1, y1) = cell.bounding_box()
-    return Device(name, kind, dict(params), gds, Rect(x0, y0, x1, y1), {port.name: port for port in ports}, cell)
+    ports = {port.name: port for port in ports}
+    return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), ports, cell)

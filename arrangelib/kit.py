@@ -54,6 +54,7 @@ class Rules:
     area: dict
     implant_enclosure: float = 0.125
     well_enclosure: float = 0.18
+    tap_reach: float = 15.0
 
 
 # cut name -> (lower layer, upper layer); enclosures below and above are (all sides, one axis)
@@ -124,7 +125,7 @@ def on_grid(value: float, grid: float = GRID) -> bool:
 
 def check_grid(value: float, what: str = "") -> float:
     if not on_grid(value):
-        raise ValueError(f"{what} {value:g} um is not on the {GRID} um grid".lstrip())
+        raise ValueError(f"{what} {value} um is not on the {GRID} um grid".lstrip())
     return round(round(value / GRID) * GRID, 6)
 
 
@@ -132,6 +133,6 @@ def check_drawable(value: float, what: str = "") -> float:
     if not on_grid(value, DRAWN_GRID):
         steps = value / DRAWN_GRID
         below, above = (round(step * DRAWN_GRID, 6) for step in (math.floor(steps), math.ceil(steps)))
-        raise ValueError(f"{what} {value:g} um cannot be drawn exactly, since Magic draws device sizes on a "
+        raise ValueError(f"{what} {value} um cannot be drawn exactly, since Magic draws device sizes on a "
                          f"{DRAWN_GRID} um grid; the nearest drawable values are {below:g} and {above:g} um".lstrip())
     return round(round(value / DRAWN_GRID) * DRAWN_GRID, 6)

@@ -14,9 +14,13 @@ def _number(value) -> float:
     # TOML's true is an int to Python, so booleans are refused by name
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParameterError(f"must be a number, not {value!r}")
-    if not math.isfinite(value):
+    try:
+        number = float(value)
+    except OverflowError:
+        raise ParameterError(f"is far out of range, at {len(str(abs(value)))} digits") from None
+    if not math.isfinite(number):
         raise ParameterError(f"must be finite, not {value!r}")
-    return float(value)
+    return number
 
 
 @dataclass(frozen=True)
@@ -33,11 +37,12 @@ class Length:
         if number <= 0:
             raise ParameterError(f"must be positive, not {value!r}")
         if not self.least <= number <= self.most:
-            raise ParameterError(f"{number:g} um is outside {self.least:g} to {self.most:g} um")
+            raise ParameterError(f"{value} um is outside {self.least:g} to {self.most:g} um")
         try:
-            return check_drawable(number) if self.drawn else check_grid(number)
+            checked = check_drawable(number) if self.drawn else check_grid(number)
         except ValueError as error:
             raise ParameterError(str(error)) from None
+        return checked
 
 
 @dataclass(frozen=True)

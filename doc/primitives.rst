@@ -54,13 +54,15 @@ every finger's length, and refuses a device whose drawn size differs from the
 request.
 
 An unknown kind, a size under the kit's least value, a size off the drawn
-grid, a kit other than sky130A and a missing Magic are refused before anything
-is written. A failed Magic run leaves nothing in the cache.
+grid, a kit that is not a sky130 variant installed under ``PDK_ROOT`` and a
+missing Magic are refused before anything is written. A failed Magic run
+leaves no device in the cache.
 
 Each drawn device is kept in ``build/devices`` as a GDS file and a JSON record
-of its parameters and terminals. A cached device is used only when both files
-read and the record equals what the GDS measures. Otherwise it is drawn again,
-and the run names the file that it replaces on standard error.
+of its parameters, the GDS file's SHA-256 digest and its terminals. A cached
+device is used only when both files read, the digest matches, and the record
+equals what the GDS measures. Otherwise both files are removed and the device
+is drawn again, and the run names the file at fault on standard error.
 
 From 0.26 um of length Magic contacts every finger at both ends. A contact
 that no wire uses is then a met1 pad 0.23 um high and 0.29 um or L - 0.04 um
@@ -137,6 +139,15 @@ point. The width and height lie on the 0.005 um grid, from 0.005 to 1000 um.
 An inner box too small for its device with 0.3 um of clearance is refused with
 the least size that fits.
 
+A ring far larger than its device breaks the kit's latch-up rules, LU.2 for a
+p-tap and LU.3 for an n-tap, which want every diffusion within 15 um of a tap
+contact. A tile therefore refuses an inner box that puts any diffusion 15 um
+or more from the middle of the ring's band, where the contacts lie. The device
+sits at the centre, so the shorter side of the inner box must stay under about
+29.6 um. Magic's check passes boxes up to 29.72 um, so the rule keeps a little
+margin. The swept cases ``guardring_ptap_29p58x40`` and
+``guardring_ntap_40x29p58`` stand just inside it.
+
 Transmission gate
 -----------------
 
@@ -165,7 +176,8 @@ come out on met2 or met3.
 The parameters are the wiring, the nfet width ``wn``, the pfet width ``wp``
 (per finger in the NOR2), the length ``l`` and, for the tgate wiring only,
 ``well``. Widths run from 0.42 to 100 um and the length from 0.15 to 100 um,
-all on the 0.01 um drawn grid. With ``well`` set the pfet's n-well and ring become the port
+all on the 0.01 um drawn grid. ``well`` is refused with the inverter and NOR2
+wirings. With ``well`` set the pfet's n-well and ring become the port
 ``well`` instead of ``vdd``, so that a bootstrapped switch can drive the well
 apart from the supply. A cell is named ``tgate_WIRING_nWN_pWP_lL``, with
 ``_well`` added for that option.
@@ -179,11 +191,17 @@ tables, ``[[guardring]]`` or ``[[tgate]]``, one table a case. Every case is
 checked against the generator's declared parameters before anything is
 written. A missing key without a default, an unknown key, a value of the wrong
 type (a boolean or a string for a size, a number for ``well``), a size that is
-not finite or not positive, a size out of range or off its grid, two cases of
-one cell name, and a file with no cases each stop the run with one line that
-names the file, the case and the key. Any other failure, such as an output
-folder that cannot be written, is also reported in one line, and the exit code
-is 1.
+not finite or not positive, a size out of range or off its grid, a refused
+combination of keys, two cases of one cell name, a generator with no cases and
+a file with no cases each stop the run with one line that names the file, the
+case and the key. Nothing is written in the output folder.
+
+Every cell is then built in memory before any is written, so a case that its
+generator refuses, such as a ring too small for its device, leaves no cell of
+the run behind. The devices drawn up to that point stay in the cache. Any
+other failure, such as an output folder that cannot be written, is also
+reported in one line. The exit code is 1 in every case. A command line that
+the argument parser cannot read prints the usage and exits with 2.
 
 ``tests/cases/refused.toml`` lists sizes off the drawn grid that once built a
 device larger than asked, and a test requires each to be refused. Their

@@ -11,14 +11,19 @@ RING = "[[guardring]]\nkind = 'ptap'\nwidth = 3.0\nheight = 3.0\n"
 GATE = "[[tgate]]\nwiring = 'tgate'\nwn = 1.0\nwp = 2.0\nl = 0.15\n"
 
 
-def run_build(tmp_path, capsys, text):
-    """Build a cases file into a folder that already holds one file, and return the exit code and stderr."""
+def cases_file(tmp_path, text):
     path = tmp_path / "cases.toml"
     path.write_text(text)
+    return str(path)
+
+
+def run_build(tmp_path, capsys, text):
+    """Build a cases file into a folder that already holds one file, and return the exit code and stderr."""
+    path = cases_file(tmp_path, text)
     out = tmp_path / "build"
     out.mkdir()
     (out / "kept").write_text("")
-    code = build.main([str(path), "--out", str(out)])
+    code = build.main([path, "--out", str(out)])
     error = capsys.readouterr().err
     return code, error, files_under(out) == [out / "kept"]
 
@@ -44,6 +49,10 @@ def run_build(tmp_path, capsys, text):
     (GATE.replace("wiring = 'tgate'", "wiring = 'nand2'"), "tgate case 1", "wiring", "must be one of tgate"),
     (GATE.replace("l = 0.15\n", ""), "tgate case 1", "l", "is missing"),
     (GATE + "colour = 1\n", "tgate case 1", "colour", "unknown key"),
+    (RING.replace("width = 3.0", "width = 1" + "0" * 400), "guardring case 1", "width", "far out of range"),
+    (GATE.replace("l = 0.15", "l = -1" + "0" * 400), "tgate case 1", "l", "far out of range"),
+    (GATE.replace("wn = 1.0", "wn = 1.0000001"), "tgate case 1", "wn", "1.0000001 um cannot be drawn exactly"),
+    (GATE.replace("wn = 1.0", "wn = [1.0]"), "tgate case 1", "wn", "must be a number, not [1.0]"),
 ])
 def test_bad_value_names_file_case_and_key(tmp_path, capsys, text, case, key, message):
     code, error, untouched = run_build(tmp_path, capsys, text)
@@ -60,6 +69,11 @@ def test_bad_value_names_file_case_and_key(tmp_path, capsys, text, case, key, me
     ("[[guardring]\nkind = 'ptap'", "cannot read cases"),
     ("[[mirror9]]\nkind = 'ptap'\n", "unknown generator 'mirror9'"),
     (RING + RING, "guardring case 2: cell guardring_ptap_3x3 is already made by guardring case 1"),
+    (RING + RING.replace("3.0\nh", "3\nh"), "guardring case 2: cell guardring_ptap_3x3 is already made"),
+    ("tgate = []\n" + RING, "tgate has no cases"),
+    ("tgate = " + "[" * 3000 + "]" * 3000 + "\n", "cannot read cases"),
+    (GATE.replace("'tgate'", "'nor2'") + "well = true\n", "tgate case 1: well = true, a separate n-well port, "
+                                                        "is offered for the tgate wiring only, not for nor2"),
 ])
 def test_garbled_cases_file_fails_in_one_line(tmp_path, capsys, text, message):
     code, error, untouched = run_build(tmp_path, capsys, text)
@@ -75,11 +89,9 @@ def test_missing_cases_file_fails(tmp_path, capsys):
 
 
 def test_unwritable_output_fails_in_one_line(tmp_path, capsys):
-    path = tmp_path / "cases.toml"
-    path.write_text(RING)
     blocker = tmp_path / "build"
     blocker.write_text("")
-    assert build.main([str(path), "--out", str(blocker)]) == 1
+    assert build.main([cases_file(tmp_path, RING), "--out", str(blocker)]) == 1
     error = capsys.readouterr().err
     assert error.startswith("error: ") and error.count("\n") == 1 and str(blocker) in error, error
 
@@ -89,11 +101,16 @@ def test_read_only_output_fails_in_one_line(tmp_path, capsys, monkeypatch):
     def refuse(self, *args, **kwargs):
         raise PermissionError(13, "Permission denied", str(self))
     monkeypatch.setattr(build.Path, "mkdir", refuse)
-    path = tmp_path / "cases.toml"
-    path.write_text(RING)
-    assert build.main([str(path), "--out", str(tmp_path / "build")]) == 1
+    assert build.main([cases_file(tmp_path, RING), "--out", str(tmp_path / "build")]) == 1
     error = capsys.readouterr().err
     assert "Permission denied" in error and error.count("\n") == 1, error
+
+
+def test_refused_case_leaves_no_cell_of_the_run(tmp_path, capsys):
+    code, error, untouched = run_build(tmp_path, capsys, RING + RING.replace("3.0", "1.0"))
+    assert code == 1 and error.count("\n") == 1
+    assert "cases.toml: guardring case 2: guardring_ptap_1x1: an inner box of 1 x 1 um cannot hold" in error
+    assert not (tmp_path / "build" / "gds").exists() and not (tmp_path / "build" / "spice").exists()
 
 
 def test_unforeseen_failure_is_one_line(tmp_path, capsys, monkeypatch):
@@ -102,10 +119,9 @@ def test_unforeseen_failure_is_one_line(tmp_path, capsys, monkeypatch):
     generator = GENERATORS["guardring"]
     monkeypatch.setitem(GENERATORS, "guardring", generator.__class__(broken, generator.cell_name,
                                                                      generator.params, generator.sensitive))
-    path = tmp_path / "cases.toml"
-    path.write_text(RING)
-    assert build.main([str(path), "--out", str(tmp_path / "build")]) == 1
-    assert capsys.readouterr().err == "error: RuntimeError: first line second line\n"
+    path = cases_file(tmp_path, RING)
+    assert build.main([path, "--out", str(tmp_path / "build")]) == 1
+    assert capsys.readouterr().err == f"error: {path}: guardring case 1: RuntimeError: first line second line\n"
 
 
 def test_every_refused_size_names_its_drawable_neighbours():

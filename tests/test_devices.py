@@ -160,25 +160,41 @@ def alter_record(path):
     path.write_text(json.dumps(record))
 
 
-@pytest.mark.parametrize("suffix, damage", [
-    (".gds", lambda path: path.write_bytes(b"")),
-    (".gds", truncate),
-    (".gds", resize_diffusion),
-    (".gds", lambda path: path.unlink()),
-    (".json", lambda path: path.write_text("")),
-    (".json", truncate),
-    (".json", alter_record),
-    (".json", lambda path: path.unlink()),
-], ids=["empty gds", "truncated gds", "resized gds", "missing gds",
-        "empty record", "truncated record", "altered record", "missing record"])
-def test_damaged_cache_entry_is_redrawn_and_named(tmp_path, drawn, capsys, magic_on_path, suffix, damage):
+def add_stray_shape(path):
+    library = gdstk.read_gds(str(path))
+    library.cells[0].add(gdstk.rectangle((5, 5), (5.5, 5.5), layer=69, datatype=20))
+    library.write_gds(str(path))
+
+
+def make_folder(path):
+    path.unlink()
+    path.mkdir()
+    (path / "inside").write_text("")
+
+
+@pytest.mark.parametrize("suffix, damage, named", [
+    (".gds", lambda path: path.write_bytes(b""), ".gds"),
+    (".gds", truncate, ".gds"),
+    (".gds", resize_diffusion, ".gds"),
+    (".gds", add_stray_shape, ".json"),
+    (".gds", make_folder, ".gds"),
+    (".gds", lambda path: path.unlink(), ".gds"),
+    (".json", lambda path: path.write_text(""), ".json"),
+    (".json", truncate, ".json"),
+    (".json", alter_record, ".json"),
+    (".json", make_folder, ".json"),
+    (".json", lambda path: path.unlink(), ".json"),
+], ids=["empty gds", "truncated gds", "resized gds", "stray shape in gds", "gds is a folder", "missing gds",
+        "empty record", "truncated record", "altered record", "record is a folder", "missing record"])
+def test_damaged_cache_entry_is_redrawn_and_named(tmp_path, drawn, capsys, magic_on_path, suffix, damage, named):
     cache, name, path = damaged_copy(tmp_path, drawn, suffix, damage)
     device = DeviceCache(cache).mos("nfet_01v8", 1.0, 0.15)
     said = capsys.readouterr().err
-    assert f"replacing the cached {path}, which cannot be used" in said, said
+    assert f"replacing the cached {cache / (name + named)}, which cannot be used" in said, said
     assert device.ports == DeviceCache(drawn[0]).mos("nfet_01v8", 1.0, 0.15).ports
     DeviceCache(cache).mos("nfet_01v8", 1.0, 0.15)
-    assert capsys.readouterr().err == ""
+    assert "replacing" not in capsys.readouterr().err
+    assert sorted(path.name for path in cache.iterdir()) == [f"{name}.gds", f"{name}.json"]
 
 
 def test_drawn_size_must_equal_the_request(drawn, magic_on_path):

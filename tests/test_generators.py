@@ -81,6 +81,15 @@ def test_guard_ring_just_too_small_is_refused(tmp_path, device_cache):
         build_guardring(device_cache, "ptap", width, round(height - 0.005, 3))
 
 
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_too_wide_for_latch_up_is_refused(device_cache, kind):
+    for width, height in ((29.58, 29.58), (29.58, 40.0), (40.0, 29.58)):
+        build_guardring(device_cache, kind, width, height)
+    for width, height in ((29.6, 29.6), (29.6, 40.0), (40.0, 29.6)):
+        with pytest.raises(DeviceError, match="15.005 um from the ring's contacts.*LU.2 and LU.3 need under 15 um"):
+            build_guardring(device_cache, kind, width, height)
+
+
 def test_off_grid_ring_is_refused(device_cache):
     with pytest.raises(ValueError, match="not on the 0.005 um grid"):
         build_guardring(device_cache, "ptap", 3.003, 3.0)
@@ -91,7 +100,7 @@ def test_unknown_ring_kind_and_wiring_are_refused(device_cache):
         build_guardring(device_cache, "nwell", 3.0, 3.0)
     with pytest.raises(DeviceError, match="unknown tgate wiring 'nand2'"):
         build_tgate(device_cache, "nand2", 1.0, 2.0, 0.15)
-    with pytest.raises(DeviceError, match="for the tgate wiring only"):
+    with pytest.raises(DeviceError, match="for the tgate wiring only, not for inverter"):
         build_tgate(device_cache, "inverter", 1.0, 2.0, 0.15, well=True)
 
 

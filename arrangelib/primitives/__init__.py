@@ -6,7 +6,7 @@ from typing import Callable
 from ..kit import MOS_LIMITS
 from ..params import Choice, Flag, Length, ParameterError
 from .guardring import build_guardring, ring_name
-from .tgate import WIRINGS, build_tgate, tgate_name
+from .tgate import WIRINGS, build_tgate, check_wiring, tgate_name
 from .tile import KINDS
 
 
@@ -18,6 +18,7 @@ class Generator:
     cell_name: Callable
     params: dict
     sensitive: bool
+    combination: Callable | None = None
 
     def check(self, entry: dict) -> dict:
         """The parameters of one case, each of its declared type and in range, with defaults filled in."""
@@ -35,6 +36,11 @@ class Generator:
                 raise ParameterError(f"key {key!r} is missing")
             else:
                 checked[key] = kind.default
+        if self.combination is not None:
+            try:
+                self.combination(**checked)
+            except ValueError as error:
+                raise ParameterError(str(error)) from None
         return checked
 
 
@@ -52,5 +58,5 @@ GENERATORS = {
         "wp": Length(PFET["wmin"], 100.0, drawn=True),
         "l": Length(max(NFET["lmin"], PFET["lmin"]), 100.0, drawn=True),
         "well": Flag(default=False),
-    }),
+    }, combination=lambda wiring, well, **sizes: check_wiring(wiring, well)),
 }

@@ -13,12 +13,16 @@ def tgate_name(wiring: str, wn: float, wp: float, l: float, well: bool) -> str:
     return f"tgate_{wiring}_n{number_name(wn)}_p{number_name(wp)}_l{number_name(l)}{suffix}"
 
 
-def build_tgate(devices: DeviceCache, wiring: str, wn: float, wp: float, l: float, well: bool = False):
-    """A complementary pair, nfet below in a p-tap ring and pfet above in an n-well ring, wired as asked."""
+def check_wiring(wiring: str, well: bool) -> None:
     if wiring not in WIRINGS:
         raise DeviceError(f"unknown tgate wiring {wiring!r}; use one of {', '.join(WIRINGS)}")
     if well and wiring != "tgate":
-        raise DeviceError("a separate n-well port is offered for the tgate wiring only")
+        raise DeviceError(f"well = true, a separate n-well port, is offered for the tgate wiring only, not for {wiring}")
+
+
+def build_tgate(devices: DeviceCache, wiring: str, wn: float, wp: float, l: float, well: bool = False):
+    """A complementary pair, nfet below in a p-tap ring and pfet above in an n-well ring, wired as asked."""
+    check_wiring(wiring, well)
     name = tgate_name(wiring, wn, wp, l, well)
     rules = devices.kit.rules
 

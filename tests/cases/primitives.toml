@@ -15,6 +15,18 @@ kind = "ptap"
 width = 8.0
 height = 5.0
 
+# the widest rings that keep the device within the kit's latch-up reach, tall and wide
+
+[[guardring]]
+kind = "ptap"
+width = 29.58
+height = 40.0
+
+[[guardring]]
+kind = "ntap"
+width = 40.0
+height = 29.58
+
 [[guardring]]
 kind = "ntap"
 width = 3.0
