@@ -56,6 +56,10 @@ def _write(path: Path, write) -> None:
     os.close(handle)
     try:
         write(temporary)
+        # mkstemp makes the file private; a built view gets the mode any new file would
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(temporary, 0o666 & ~umask)
         os.replace(temporary, path)
     except BaseException:
         os.unlink(temporary)

@@ -1,3 +1,5 @@
+import os
+import stat
 import tomllib
 
 import pytest
@@ -132,3 +134,12 @@ def test_every_refused_size_names_its_drawable_neighbours():
             check_cases({"tgate": [entry]}, "refused.toml")
         moved = {key: round(value, 2) if isinstance(value, float) else value for key, value in entry.items()}
         assert check_cases({"tgate": [moved]}, "refused.toml")
+
+
+def test_built_views_take_the_usual_file_mode(tmp_path, capsys):
+    path = cases_file(tmp_path, RING)
+    assert build.main([path, "--out", str(tmp_path / "build")]) == 0
+    umask = os.umask(0)
+    os.umask(umask)
+    for view in ("gds/guardring_ptap_3x3.gds", "spice/guardring_ptap_3x3.spice"):
+        assert stat.S_IMODE((tmp_path / "build" / view).stat().st_mode) == 0o666 & ~umask
