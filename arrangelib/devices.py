@@ -14,6 +14,7 @@ import gdstk
 
 from .geometry import Port, Rect
 from .kit import LAYERS, MOS_LIMITS, Kit, check_drawable, find_kit, find_magic
+from .params import ParameterError, number
 
 
 class DeviceError(ValueError):
@@ -79,8 +80,10 @@ def check_mos(kind: str, w: float, l: float, nf: int) -> None:
         raise DeviceError(f"unknown device {kind!r}; known devices are {known}")
     limits = MOS_LIMITS[kind]
     for value, what in ((w, "width"), (l, "length")):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise DeviceError(f"{kind} {what} must be a number, not {value!r}")
+        try:
+            number(value)
+        except ParameterError as error:
+            raise DeviceError(f"{kind} {what} {error}") from None
     if w < limits["wmin"] - 1e-9:
         raise DeviceError(f"{kind} width {w} um is below the kit's minimum of {limits['wmin']} um")
     if l < limits["lmin"] - 1e-9:

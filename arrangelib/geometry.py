@@ -94,8 +94,6 @@ class Instance:
     """A device or built cell placed in a layout, with its ports where they landed."""
 
     cell: gdstk.Cell
-    x: float
-    y: float
     bbox: Rect
     ports: dict[str, Port]
 
@@ -138,7 +136,7 @@ class Layout:
         check_grid(y, f"{self.name}: placement y of {cell.name}")
         self.cell.add(gdstk.Reference(cell, (x, y)))
         ports = {name: port.moved(x, y) for name, port in item.ports.items()}
-        return Instance(cell, x, y, item.bbox.moved(x, y), ports)
+        return Instance(cell, item.bbox.moved(x, y), ports)
 
     def wire(self, layer: str, points: list[tuple[float, float]], width: float | None = None) -> list[Rect]:
         """A Manhattan wire of rectangles, each segment overlapping the next by half a width."""

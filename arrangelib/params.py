@@ -10,17 +10,17 @@ class ParameterError(ValueError):
     pass
 
 
-def _number(value) -> float:
+def number(value) -> float:
     # TOML's true is an int to Python, so booleans are refused by name
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParameterError(f"must be a number, not {value!r}")
     try:
-        number = float(value)
+        converted = float(value)
     except OverflowError:
         raise ParameterError(f"is far out of range, at {len(str(abs(value)))} digits") from None
-    if not math.isfinite(number):
+    if not math.isfinite(converted):
         raise ParameterError(f"must be finite, not {value!r}")
-    return number
+    return converted
 
 
 @dataclass(frozen=True)
@@ -33,13 +33,13 @@ class Length:
     default: float | None = None
 
     def check(self, value) -> float:
-        number = _number(value)
-        if number <= 0:
+        size = number(value)
+        if size <= 0:
             raise ParameterError(f"must be positive, not {value!r}")
-        if not self.least <= number <= self.most:
+        if not self.least <= size <= self.most:
             raise ParameterError(f"{value} um is outside {self.least:g} to {self.most:g} um")
         try:
-            checked = check_drawable(number) if self.drawn else check_grid(number)
+            checked = check_drawable(size) if self.drawn else check_grid(size)
         except ValueError as error:
             raise ParameterError(str(error)) from None
         return checked

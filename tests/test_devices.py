@@ -48,9 +48,10 @@ def test_size_off_the_drawn_grid_is_refused(tmp_path, w, l, message):
     assert files_under(tmp_path) == []
 
 
-@pytest.mark.parametrize("w, l, nf", [("1", 0.15, 1), (1.0, True, 1), (1.0, 0.15, True), (1.0, 0.15, 1.0)])
+@pytest.mark.parametrize("w, l, nf", [("1", 0.15, 1), (1.0, True, 1), (1.0, 0.15, True), (1.0, 0.15, 1.0),
+                                      (float("inf"), 0.15, 1), (1.0, float("nan"), 1)])
 def test_size_of_the_wrong_type_is_refused(tmp_path, w, l, nf):
-    with pytest.raises(DeviceError, match="must be a"):
+    with pytest.raises(DeviceError, match="must be a|must be finite"):
         DeviceCache(tmp_path / "devices").mos("nfet_01v8", w, l, nf)
     assert files_under(tmp_path) == []
 
