@@ -1,18 +1,27 @@
 PYTHON ?= python3
 CASES := tests/cases/primitives.toml
 
-.PHONY: all layout signoff test lock clean
+.PHONY: all layout ring signoff test lock clean
 
 all: signoff
 
 layout:
 	$(PYTHON) -m arrangelib.build $(CASES) --out build
 
+# every swept cell whose generator carries its own ring, each checked in its own GDS
+ring: layout
+	@cells="$$($(PYTHON) -m arrangelib.build $(CASES) --sensitive)" || exit 1; \
+	if [ -z "$$cells" ]; then echo "ring: no sensitive cell in $(CASES)"; exit 1; fi; \
+	status=0; \
+	for cell in $$cells; do $(PYTHON) -m arrangelib.checks.ring build/gds/$$cell.gds $$cell || status=1; done; \
+	exit $$status
+
 signoff: layout
 	signoff run signoff/vfc.toml
 
 test: layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory ring
 	signoff run signoff/vfc.toml
 
 # the lock is copied aside from the shared folder; CI compares it through signoff and never names it

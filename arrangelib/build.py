@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import sys
 import tempfile
@@ -67,10 +68,13 @@ def _write(path: Path, write) -> None:
 
 
 def write_cell(out: Path, layout, circuit) -> str:
-    for folder in ("gds", "spice"):
+    for folder in ("gds", "spice", "reports"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     _write(out / "gds" / f"{layout.name}.gds", layout.write)
     _write(out / "spice" / f"{layout.name}.spice", lambda name: Path(name).write_text(circuit.text()))
+    if layout.report is not None:
+        text = json.dumps(layout.report, indent=1) + "\n"
+        _write(out / "reports" / f"{layout.name}.json", lambda name: Path(name).write_text(text))
     return layout.name
 
 
@@ -90,9 +94,16 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cases", type=Path)
     parser.add_argument("--out", type=Path, default=Path("build"))
     parser.add_argument("--kit", default=None)
+    parser.add_argument("--sensitive", action="store_true",
+                        help="print the cells whose generator carries its own ring, and build nothing")
     arguments = parser.parse_args(argv)
     try:
         cases = read_cases(arguments.cases)
+        if arguments.sensitive:
+            for generator, params in cases:
+                if GENERATORS[generator].sensitive:
+                    print(GENERATORS[generator].cell_name(**params))
+            return 0
         devices = DeviceCache(arguments.out / "devices", find_kit(arguments.kit))
     except Exception as error:
         print(f"error: {one_line(error)}", file=sys.stderr)

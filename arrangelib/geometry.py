@@ -21,6 +21,12 @@ def snap_out(value: float, upward: bool) -> float:
     return round((math.ceil(steps) if upward else math.floor(steps)) * GRID, 6)
 
 
+def layer_polygons(cell: gdstk.Cell, layer: str) -> list[gdstk.Polygon]:
+    """Every polygon of one layer in the cell and all its subcells, paths included."""
+    number, datatype = LAYERS[layer]
+    return cell.get_polygons(layer=number, datatype=datatype)
+
+
 @dataclass(frozen=True)
 class Rect:
     x0: float
@@ -77,6 +83,18 @@ class Rect:
         return [self.x0, self.y0, self.x1, self.y1]
 
 
+TURNS = {None: (0.0, False), "flip": (0.0, True), "rotate": (math.pi, False)}
+
+
+def turned(rect: Rect, turn: str | None) -> Rect:
+    """A rectangle as it lands when its cell is flipped about the x axis or turned half round."""
+    if turn == "flip":
+        return Rect(rect.x0, -rect.y1, rect.x1, -rect.y0)
+    if turn == "rotate":
+        return Rect(-rect.x1, -rect.y1, -rect.x0, -rect.y0)
+    return rect
+
+
 @dataclass(frozen=True)
 class Port:
     """A named terminal shape: a device's contact, a pad of a built cell, or a labelled pin."""
@@ -111,6 +129,7 @@ class Layout:
         self.rules = rules
         self.ports: dict[str, Port] = {}
         self.labelled: set[str] = set()
+        self.report: dict | None = None
 
     @property
     def name(self) -> str:
@@ -129,14 +148,21 @@ class Layout:
                                       layer=layer_number, datatype=datatype))
         return rect
 
-    def place(self, item, x: float = 0.0, y: float = 0.0) -> Instance:
-        """Place a device or a built layout; anything with a cell, a bbox and ports will do."""
+    def place(self, item, x: float = 0.0, y: float = 0.0, turn: str | None = None) -> Instance:
+        """Place a device or a built layout, flipped top for bottom or turned half round when asked.
+
+        Anything with a cell, a bbox and ports will do. Ports keep their names when the item is turned.
+        """
         cell = item.cell
         check_grid(x, f"{self.name}: placement x of {cell.name}")
         check_grid(y, f"{self.name}: placement y of {cell.name}")
-        self.cell.add(gdstk.Reference(cell, (x, y)))
-        ports = {name: port.moved(x, y) for name, port in item.ports.items()}
-        return Instance(cell, item.bbox.moved(x, y), ports)
+        if turn not in TURNS:
+            raise ValueError(f"{self.name}: unknown turn {turn!r} for {cell.name}")
+        rotation, reflection = TURNS[turn]
+        self.cell.add(gdstk.Reference(cell, (x, y), rotation=rotation, x_reflection=reflection))
+        ports = {name: Port(name, port.layer, turned(port.rect, turn).moved(x, y))
+                 for name, port in item.ports.items()}
+        return Instance(cell, turned(item.bbox, turn).moved(x, y), ports)
 
     def wire(self, layer: str, points: list[tuple[float, float]], width: float | None = None) -> list[Rect]:
         """A Manhattan wire of rectangles, each segment overlapping the next by half a width."""
@@ -150,15 +176,22 @@ class Layout:
             rects.append(self.rect(layer, box.snapped()))
         return rects
 
-    def via(self, cut: str, x: float, y: float, vertical: bool = True) -> tuple[Rect, Rect]:
-        """One cut with its landing pads, the wider enclosure along y when vertical."""
+    def via(self, cut: str, x: float, y: float, vertical: bool = True,
+            upper_vertical: bool | None = None) -> tuple[Rect, Rect]:
+        """One cut with its landing pads, the wider enclosure along y when vertical.
+
+        The upper pad follows the lower one unless upper_vertical says otherwise, as where a vertical
+        stub meets a horizontal track.
+        """
         lower, upper = CUTS[cut]
         size = self.rules.cut[cut]
         cut_rect = Rect.centred(x, y, size, size).snapped()
         self.rect(cut, cut_rect)
         pads = []
-        for layer, (all_sides, one_axis) in ((lower, self.rules.below[cut]), (upper, self.rules.above[cut])):
-            ex, ey = (all_sides, one_axis) if vertical else (one_axis, all_sides)
+        upper_vertical = vertical if upper_vertical is None else upper_vertical
+        for layer, (all_sides, one_axis), along_y in ((lower, self.rules.below[cut], vertical),
+                                                      (upper, self.rules.above[cut], upper_vertical)):
+            ex, ey = (all_sides, one_axis) if along_y else (one_axis, all_sides)
             pad = cut_rect.grow(ex, ey)
             pad = self._widen(layer, pad)
             pads.append(self.rect(layer, pad.snapped()))

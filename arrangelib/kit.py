@@ -67,7 +67,7 @@ CUTS = {
 
 SKY130_RULES = Rules(
     width={"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "tap": 0.15},
-    space={"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "tap": 0.27},
+    space={"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "tap": 0.27, "diff": 0.27},
     cut={"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2},
     cut_space={"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2},
     below={"licon": (0.12, 0.12), "mcon": (0.0, 0.0), "via1": (0.055, 0.085), "via2": (0.04, 0.085)},

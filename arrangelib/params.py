@@ -64,3 +64,54 @@ class Flag:
         if not isinstance(value, bool):
             raise ParameterError(f"must be true or false, not {value!r}")
         return value
+
+
+def whole(value) -> int:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"must be a whole number, not {value!r}")
+    return value
+
+
+@dataclass(frozen=True)
+class Count:
+    """A whole number in a range, and optionally an even one."""
+
+    least: int
+    most: int
+    even: bool = False
+    default: int | None = None
+
+    def check(self, value) -> int:
+        count = whole(value)
+        if not self.least <= count <= self.most:
+            raise ParameterError(f"{count} is outside {self.least} to {self.most}")
+        if self.even and count % 2:
+            raise ParameterError(f"must be even, not {count}")
+        return count
+
+
+@dataclass(frozen=True)
+class Counts:
+    """A list of whole numbers, each in a range, with a least and greatest length."""
+
+    least: int
+    most: int
+    shortest: int
+    longest: int
+    default: tuple[int, ...] | None = None
+
+    def check(self, value) -> tuple[int, ...]:
+        if not isinstance(value, list):
+            raise ParameterError(f"must be a list of whole numbers, not {value!r}")
+        if not self.shortest <= len(value) <= self.longest:
+            raise ParameterError(f"must hold {self.shortest} to {self.longest} numbers, not {len(value)}")
+        counts = []
+        for index, item in enumerate(value):
+            try:
+                count = whole(item)
+            except ParameterError as error:
+                raise ParameterError(f"entry {index + 1} {error}") from None
+            if not self.least <= count <= self.most:
+                raise ParameterError(f"entry {index + 1} is {count}, outside {self.least} to {self.most}")
+            counts.append(count)
+        return tuple(counts)

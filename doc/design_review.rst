@@ -4,9 +4,10 @@ Design review
 This table records the findings of the review of the VFC plan and the cases of
 a second review. Each entry gives the failing case, its severity, the fix in the
 plan or the reason there is none, and the test or run that covers it or the step
-of the plan that will add it. At this revision none of these tests exists yet,
-and the only fix already built is the separate n-well port of finding 10. The
-steps are those of the plan's order of work.
+of the plan that will add it. At this revision none of these tests exists yet.
+The fixes already built are the mirror generator's low-voltage cascode of
+finding 4 and the separate n-well port of finding 10. The steps are those of
+the plan's order of work.
 
 1. Skeleton and first primitives.
 2. Mirror and diff pair, with the ring check.
@@ -80,8 +81,13 @@ separate ngspice run before the plan was changed. No limit was eased.
      - Mirrors use low-voltage cascodes. The cascode gate line is a port of the
        mirror generator and is biased from the bias block.
      - Operating-point bench printing Vds - Vdsat of every device at the three
-       corners and at VI = 0.6 and 1.8 V. The generator comes in step 2 and the
-       bench in step 4.
+       corners and at VI = 0.6 and 1.8 V (step 4). On the generator side, the
+       mirror's cascode option draws each branch as a mirror device under its
+       own cascode, with the cascode gates on the port vcas. The swept cells
+       mirror_pfet_r1x1x3_w2_l0p5_d1_cascode and
+       mirror_nfet_r2x3x3_w1_l0p5_d2_cascode_gate pass drc, lvs and pex with
+       it, and a test checks that every cascode's source is its own mirror
+       device's drain. No bench has yet measured their headroom.
    * - 5
      - The capacitor starts from 0 V. At ss_hot and VI = 0.6 V the first charge
        to VH takes 1.6 to 2.2 us after the bias is up, so the first steady

@@ -9,16 +9,17 @@ generators without their own guard rings and are cached under
 rings and wire them with gdstk. Port labels are drawn in the top cell with
 both the text and the pin purpose of their metal.
 
-Two generators exist at this revision, the guard ring and the transmission
-gate. The sizes that every CI run signs off are listed in
-``tests/cases/primitives.toml``.
+Four generators exist at this revision, the guard ring, the transmission
+gate, the mirror and the diff pair. The sizes that every CI run signs off are
+listed in ``tests/cases/primitives.toml``.
 
 Generators are registered in one table, ``arrangelib.primitives.GENERATORS``.
 Each entry gives the build function, the cell-name function, the type and
 range of every parameter, and whether the primitive is sensitive. A sensitive
 primitive carries its own closed guard ring, which the ring check reads from
-that mark. Neither generator of this revision is sensitive. The mirror, diff
-pair, capacitor array and resistor array will be.
+that mark, and a cell belongs to the generator whose name starts its own. The
+mirror and the diff pair are sensitive, and so will be the capacitor and
+resistor arrays. The guard ring and the transmission gate are not.
 
 Devices
 -------
@@ -182,12 +183,241 @@ wirings. With ``well`` set the pfet's n-well and ring become the port
 apart from the supply. A cell is named ``tgate_WIRING_nWN_pWP_lL``, with
 ``_well`` added for that option.
 
+Rows of units
+-------------
+
+The mirror and the diff pair are drawn as rows of equal units inside one guard
+ring. A unit is a single-finger device of the requested width and length with
+its gate contacted at the bottom, and every unit has a diffusion of its own.
+Neighbouring diffusions stand at the kit's diffusion spacing of 0.27 um, and one
+n+ or p+ implant covers each row, since the units' own implants would
+otherwise stand closer than the implant spacing allows. A second row is the
+first one flipped top for bottom, or turned half round, so that its gates face
+outwards.
+
+Nets run on horizontal met2 tracks 0.28 um wide at a pitch of 0.42 um. Each
+track crosses the whole ring, so the level above can reach it from either
+side over the ring's band. A terminal reaches its track by a met1 stub as wide
+as the source and drain columns, 0.23 um, ending in a via1. The first track of
+a channel stands 0.32 um from the row edge that its stubs leave, which keeps
+the via1 landing clear of the other terminals at that edge. The common source
+of a row, the rail of a mirror or the tail of a diff pair, is a track across
+the middle of the row's diffusion with a via1 on every unit's source column.
+Links between tracks are on met3.
+
+A row can end in dummies. A dummy is a unit whose gate, source and drain are
+joined on met1 to the ring's side band, so it sits on the rail and appears in
+the subcircuit as a device with all four terminals on it. The ring clears
+everything inside it by 0.3 um, and an array that would put a diffusion beyond
+the latch-up reach is refused as for the guard ring.
+
+Mirror
+------
+
+The mirror draws a ratioed current mirror in its own ring, a p-tap ring for
+nfets and an n-tap ring in an n-well for pfets, tied to the rail on which the
+sources sit. The first branch is the input. Its drain is tied to the common
+gate by a met3 link at the left end of the array, so that the mirror is
+diode-connected. With ``gate`` set the input is left undiode-connected and the
+common gate is the port ``g``. That form draws current-source banks, the
+follower, and single devices such as the pass device M7 with ratios of
+``[1]``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Default
+   * - ``polarity``
+     - nfet or pfet
+     -
+   * - ``w``, ``l``
+     - unit width 0.42 to 100 um and length 0.15 to 100 um, on the 0.01 um
+       drawn grid
+     -
+   * - ``ratios``
+     - one to eight counts of 1 to 16 units, the input branch first
+     -
+   * - ``cascode``
+     - true or false
+     - false
+   * - ``dummies``
+     - 0 to 4 dummies at each row end
+     - 1
+   * - ``gate``
+     - true or false
+     - false
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - d0
+     - the input branch's drain, tied to the common gate unless ``gate`` is set
+   * - d1 to dN
+     - the output branches' drains
+   * - g
+     - the common gate, with ``gate`` set
+   * - vcas
+     - the cascode gate line, with ``cascode`` set
+   * - vss or vdd
+     - the rail, which is the sources, the bulk, the dummies and the ring
+
+The gate track lies below the row and the drain tracks above it, in branch
+order from the row outwards. With ``cascode`` set the array is a low-voltage
+cascode. The cascode row is the mirror row flipped, so every cascode stands
+over its own mirror device, and a met1 link joins the mirror device's drain to
+the cascode's source straight up through the drain channel. The cascodes'
+drains come down into that channel and their gates go up to the ``vcas``
+track above the cascode row. The mirror gates are tied to the input branch's
+cascode drain, its top drain. Each stack has its own middle node, named
+``midS`` after its slot S in the subcircuit.
+
+Units are placed by ``mirror_row`` in ``arrangelib.primitives.placement``, a
+function of the ratios and dummy count alone. Units go in mirror pairs about
+the centre of the row, so every branch with an even count has its centroid
+there. In a row with an odd total, one unit of an odd branch takes the centre
+slot, the input's when its count is odd. Any other odd branches place their
+single unit in the innermost slot pairs, in branch order, and so miss the
+centre by half a slot or more divided by their count. The remaining pairs are
+dealt out from the centre outwards in proportion to each branch's count, which
+interleaves the branches rather than nesting them. Every branch therefore
+shares the input's centroid when at most one count is odd. The 1/M mirror
+with ratios ``[2, 1]`` and one dummy is placed as dummy, input, output, input,
+dummy.
+
+A cell is named ``mirror_POLARITY_rCOUNTS_wW_lL_dDUMMIES``, the counts joined by
+``x``, with ``_cascode`` and ``_gate`` added for those options. The subcircuit
+lists every unit and dummy as its own instance, row by row from the left.
+
+Diff pair
+---------
+
+The diff pair draws a common-centroid pair with its own ring, tied to the
+rail, which is also the bulk of every device. Side p is the units whose gate
+is ``inp`` and whose drain is ``outp``, and side n those of ``inn`` and
+``outn``. All sources join the tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Default
+   * - ``polarity``
+     - nfet or pfet
+     -
+   * - ``w``, ``l``
+     - unit width 0.42 to 100 um and length 0.15 to 100 um, on the 0.01 um
+       drawn grid
+     -
+   * - ``units``
+     - units a side, an even number from 2 to 32
+     -
+   * - ``pattern``
+     - ``abba`` for one row, ``abba_baab`` for two
+     -
+   * - ``dummies``
+     - 0 to 4 dummies at each row end
+     - 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - inp, inn
+     - the gates of side p and side n
+   * - outp, outn
+     - the drains of side p and side n
+   * - tail
+     - the common source
+   * - vss or vdd
+     - the bulk, the dummies and the ring
+
+The ``abba`` pattern repeats A B B A along one row, A being side p, so each
+side has half its units in each half of every group of four. The
+``abba_baab`` pattern is two rows of ``units`` slots, the lower one starting A
+B B A and the upper one its complement. Both patterns give the two sides one
+centroid for every even unit count, which ``diffpair_rows`` in the same module
+returns and a test checks with and without dummies.
+
+The wiring gives each side the same length of wire and the same number of
+cuts on its gate and on its drain. In one row the gates come down to two
+tracks below the row and the drains go up to two tracks above it. Each stub
+to the nearer track runs on to the farther one, so every stub of either side
+has the same length and crosses the other side's track once. In two rows the
+upper row is turned half round, so its gates face upwards and its drains
+leave on the other column of each unit from the lower row's drains. The two
+rows share the drain channel between them, each gate has a track above and a
+track below the array, and the nearer gate track of one row is the farther of
+the other. Since each side has half its units in each row, its stubs add up
+to the same length as the other side's. The two tracks of each gate are
+joined by a met3 link, inp at the left end and inn at the right, and the two
+tail tracks by a met3 link at the middle.
+
+The generator writes what each net's wiring is made of to
+``build/reports/CELL.json``, as drawn length in um and number of cuts. A test
+requires the two sides to agree there for every swept pair. It also traces
+the nets of the top cell from the GDS alone and requires equal metal area on
+every layer and equal cut counts for both sides, and it compares one reported
+drain length with a hand sum of one ring-wide track and four stubs.
+
+Equal wiring does not give equal coupling to every neighbour. In the two-row
+pattern with a multiple of four units a side the array is symmetric under a
+half turn that swaps the sides, and the extracted coupling of each side to
+every other net agrees to the last printed digit. In one row the farther gate
+track lies next to the ring, so in ``diffpair_nfet_abba_u4_w4_l0p5_d1`` inp
+couples 2.20 fF to vss against 1.49 fF for inn. The figures are those of
+signoff's extraction in ``make test`` (``build/signoff/vfc/netlists``).
+
+A cell is named ``diffpair_POLARITY_PATTERN_uUNITS_wW_lL_dDUMMIES``. The
+subcircuit lists every unit and dummy as its own instance.
+
+Ring check
+----------
+
+``python3 -m arrangelib.checks.ring GDS [CELL]`` proves the guard rings that
+extraction cannot see. CELL defaults to the file's only top cell. For that
+cell and every instance under it whose generator is sensitive, it flattens
+the sensitive cell and proves three things. Every device diffusion lies in a
+hole of one closed tap ring, all of them in the same hole. The ring has at
+least one licon and one mcon on each of its four bands, not counting the
+corners. A vdd or vss text label of that cell itself lies on met1 that reaches
+the ring's mcons.
+
+One line is printed for each sensitive instance, ``ring: pass`` or ``ring:
+FAIL`` followed by the instance's path and origin and what was found or every
+reason it failed. The last line is ``ring: PASS N sensitive instances`` with
+exit code 0, or ``ring: FAIL K of N sensitive instances`` with exit code 1. A
+cell with no sensitive instance fails. A missing or unreadable file, a missing
+cell, and a file of several top cells with none named are errors with exit
+code 2.
+
+``make ring`` runs the check on every swept cell whose generator is
+sensitive, as ``make test`` does before signoff. The cells come from
+``python3 -m arrangelib.build CASES --sensitive``, which prints them without
+building anything.
+
+Planted faults
+--------------
+
+Two faults of the diff pair are planted by signoff's ``[[fault]]`` entries in
+``signoff/vfc.toml``, each a patch under ``tests/faults/`` applied to a copy
+of the project. ``diffpair_spacing`` places the units 0.17 um apart, under the
+diffusion spacing, and must fail drc. ``diffpair_ring`` removes the pair's
+ring after it is drawn, and ``make ring`` must fail with ``lie in no closed
+tap ring``.
+
 Cases files
 -----------
 
 ``python3 -m arrangelib.build CASES --out build`` builds every case of a TOML
-file into ``build/gds`` and ``build/spice``. Each generator is an array of
-tables, ``[[guardring]]`` or ``[[tgate]]``, one table a case. Every case is
+file into ``build/gds`` and ``build/spice``, and the diff pairs' wiring
+reports into ``build/reports``. Each generator is an array of tables, such as
+``[[guardring]]`` or ``[[mirror]]``, one table a case. Every case is
 checked against the generator's declared parameters before anything is
 written. A missing key without a default, an unknown key, a value of the wrong
 type (a boolean or a string for a size, a number for ``well``), a size that is

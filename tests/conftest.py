@@ -17,7 +17,8 @@ def files_under(folder: Path) -> list[Path]:
 
 
 def newest_source() -> float:
-    sources = list((ROOT / "arrangelib").rglob("*.py")) + [CASES]
+    checks = ROOT / "arrangelib" / "checks"
+    sources = [path for path in (ROOT / "arrangelib").rglob("*.py") if checks not in path.parents] + [CASES]
     return max(path.stat().st_mtime for path in sources)
 
 

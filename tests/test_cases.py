@@ -11,6 +11,8 @@ from conftest import ROOT, files_under
 
 RING = "[[guardring]]\nkind = 'ptap'\nwidth = 3.0\nheight = 3.0\n"
 GATE = "[[tgate]]\nwiring = 'tgate'\nwn = 1.0\nwp = 2.0\nl = 0.15\n"
+MIRROR = "[[mirror]]\npolarity = 'nfet'\nw = 1.0\nl = 0.5\nratios = [2, 1]\n"
+PAIR = "[[diffpair]]\npolarity = 'nfet'\nw = 1.0\nl = 0.5\nunits = 2\npattern = 'abba'\n"
 
 
 def cases_file(tmp_path, text):
@@ -55,6 +57,24 @@ def run_build(tmp_path, capsys, text):
     (GATE.replace("l = 0.15", "l = -1" + "0" * 400), "tgate case 1", "l", "far out of range"),
     (GATE.replace("wn = 1.0", "wn = 1.0000001"), "tgate case 1", "wn", "1.0000001 um cannot be drawn exactly"),
     (GATE.replace("wn = 1.0", "wn = [1.0]"), "tgate case 1", "wn", "must be a number, not [1.0]"),
+    (MIRROR.replace("[2, 1]", "2"), "mirror case 1", "ratios", "must be a list of whole numbers, not 2"),
+    (MIRROR.replace("[2, 1]", "[]"), "mirror case 1", "ratios", "must hold 1 to 8 numbers, not 0"),
+    (MIRROR.replace("[2, 1]", "[1, 1, 1, 1, 1, 1, 1, 1, 1]"), "mirror case 1", "ratios", "not 9"),
+    (MIRROR.replace("[2, 1]", "[2, 0]"), "mirror case 1", "ratios", "entry 2 is 0, outside 1 to 16"),
+    (MIRROR.replace("[2, 1]", "[2, 17]"), "mirror case 1", "ratios", "entry 2 is 17, outside 1 to 16"),
+    (MIRROR.replace("[2, 1]", "[2, 1.0]"), "mirror case 1", "ratios", "entry 2 must be a whole number, not 1.0"),
+    (MIRROR.replace("[2, 1]", "[true, 1]"), "mirror case 1", "ratios", "entry 1 must be a whole number, not True"),
+    (MIRROR.replace("'nfet'", "'nmos'"), "mirror case 1", "polarity", "must be one of nfet, pfet"),
+    (MIRROR + "dummies = -1\n", "mirror case 1", "dummies", "-1 is outside 0 to 4"),
+    (MIRROR + "dummies = 5\n", "mirror case 1", "dummies", "5 is outside 0 to 4"),
+    (MIRROR + "cascode = 'yes'\n", "mirror case 1", "cascode", "must be true or false"),
+    (MIRROR.replace("w = 1.0", "w = 0.415"), "mirror case 1", "w", "outside 0.42 to 100 um"),
+    (PAIR.replace("units = 2", "units = 3"), "diffpair case 1", "units", "must be even, not 3"),
+    (PAIR.replace("units = 2", "units = 0"), "diffpair case 1", "units", "0 is outside 2 to 32"),
+    (PAIR.replace("units = 2", "units = 34"), "diffpair case 1", "units", "34 is outside 2 to 32"),
+    (PAIR.replace("units = 2", "units = 2.0"), "diffpair case 1", "units", "must be a whole number, not 2.0"),
+    (PAIR.replace("'abba'", "'abab'"), "diffpair case 1", "pattern", "must be one of abba, abba_baab"),
+    (PAIR.replace("l = 0.5", "l = 0.505"), "diffpair case 1", "l", "nearest drawable values are 0.5 and 0.51 um"),
 ])
 def test_bad_value_names_file_case_and_key(tmp_path, capsys, text, case, key, message):
     code, error, untouched = run_build(tmp_path, capsys, text)

@@ -43,6 +43,24 @@ def test_every_case_has_three_sizes():
                if generator == "tgate" and params["wiring"] == "nor2")
 
 
+def test_mirror_and_diffpair_sweeps_cover_the_vfc():
+    cases = read_cases(CASES)
+    mirrors = [params for generator, params in cases if generator == "mirror"]
+    pairs = [params for generator, params in cases if generator == "diffpair"]
+    assert len(mirrors) >= 3 and len(pairs) >= 3
+    for found in (mirrors, pairs):
+        assert {params["polarity"] for params in found} == {"nfet", "pfet"}
+    assert any(params["cascode"] for params in mirrors)
+    assert any(params["gate"] for params in mirrors)
+    assert any(len(set(params["ratios"])) > 1 for params in mirrors)
+    assert {params["pattern"] for params in pairs} == {"abba", "abba_baab"}
+
+    # the 1/M mirror, a comparator pair near 16/0.5 a side and an A1 pair near 40/1 a side
+    assert any(params["polarity"] == "nfet" and params["ratios"] == (2, 1) for params in mirrors)
+    sides = {(params["polarity"], params["units"] * params["w"], params["l"]) for params in pairs}
+    assert ("nfet", 16.0, 0.5) in sides and ("nfet", 40.0, 1.0) in sides
+
+
 def test_subcircuit_ports_equal_layout_labels(swept):
     out, cells = swept
     for cell in cells:
@@ -140,7 +158,7 @@ def test_registry_declares_every_parameter_of_every_generator():
         assert list(inspect.signature(generator.cell_name).parameters) == accepted, name
         assert all(hasattr(kind, "check") for kind in generator.params.values()), name
     assert {name: generator.sensitive for name, generator in GENERATORS.items()} == {
-        "guardring": False, "tgate": False}
+        "guardring": False, "tgate": False, "mirror": True, "diffpair": True}
 
 
 @pytest.mark.parametrize("l, grown", [(0.15, 0), (0.26, 2), (0.3, 2), (0.4, 2), (0.42, 0)])

@@ -1,8 +1,23 @@
+import math
+import random
+import subprocess
+import sys
+from pathlib import Path
+
 import gdstk
 import pytest
 
-from arrangelib.checks.ring import RingError, tap_holes, unringed_devices
-from arrangelib.kit import LAYERS
+from arrangelib.checks import ring
+from arrangelib.checks.ring import (RingError, check_cell, is_sensitive, main, sensitive_placements, tap_holes,
+                                    unringed_devices)
+from arrangelib.geometry import Rect
+from arrangelib.kit import LABELS, LAYERS
+from arrangelib.primitives.tile import BAND
+
+ROOT = Path(__file__).resolve().parent.parent
+PTAP = "guardring_ptap_4x6"
+NTAP = "guardring_ntap_5x4"
+TGATE = "tgate_inverter_n1_p2_l0p15"
 
 
 def top_cell(path):
@@ -10,16 +25,96 @@ def top_cell(path):
     return top
 
 
+def swept_cell(swept, name):
+    out, cells = swept
+    assert name in cells
+    return top_cell(out / "gds" / f"{name}.gds")
+
+
+def flat_copy(swept, source, name):
+    """A flat copy of a swept cell under a new name; a name of a sensitive generator makes it count as sensitive."""
+    return swept_cell(swept, source).copy(name).flatten()
+
+
+def bounds(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return Rect(x0, y0, x1, y1)
+
+
+def on_layer(cell, layer):
+    number, datatype = LAYERS[layer]
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+
+
 def without_tap(cell, box):
     """A flat copy of the cell with the tap layer cut away inside box."""
     flat = cell.copy(f"{cell.name}_cut").flatten()
     layer, datatype = LAYERS["tap"]
-    taps = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
-    for polygon in taps:
-        flat.remove(polygon)
+    taps = on_layer(flat, "tap")
+    flat.remove(*taps)
     cut = gdstk.rectangle(*box)
     flat.add(*gdstk.boolean(taps, cut, "not", layer=layer, datatype=datatype))
     return flat
+
+
+def ring_hole(cell):
+    outer = Rect.bounding(bounds(polygon) for polygon in on_layer(cell, "tap"))
+    return outer.grow(-BAND)
+
+
+def beside(hole, side):
+    """Whether a shape's centre lies beside one side of the hole, the ring's corners left out."""
+    def lies_beside(box):
+        across = hole.x0 < box.cx < hole.x1
+        along = hole.y0 < box.cy < hole.y1
+        return {"bottom": across and box.cy < hole.y0, "top": across and box.cy > hole.y1,
+                "left": along and box.cx < hole.x0, "right": along and box.cx > hole.x1}[side]
+    return lies_beside
+
+
+def drop(cell, layer, where):
+    doomed = [polygon for polygon in on_layer(cell, layer) if where(bounds(polygon))]
+    assert doomed
+    cell.remove(*doomed)
+    return cell
+
+
+def supply_label(cell, name):
+    (label,) = [label for label in cell.labels if label.text == name]
+    return label
+
+
+def write(folder, *cells):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    held = {}
+    for cell in cells:
+        for member in (cell, *cell.dependencies(True)):
+            held.setdefault(member.name, member)
+    library.add(*held.values())
+    path = folder / f"{cells[0].name}.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def run(capsys, *argv):
+    code = main([str(argument) for argument in argv])
+    out, err = capsys.readouterr()
+    return code, out.splitlines(), err.splitlines()
+
+
+def single_failure(capsys, path):
+    code, lines, err = run(capsys, path)
+    assert code == 1 and err == []
+    assert len(lines) == 2 and lines[0].startswith("ring: FAIL ")
+    assert lines[1] == "ring: FAIL 1 of 1 sensitive instance"
+    return lines[0]
+
+
+def assert_error(capsys, *argv):
+    code, lines, err = run(capsys, *argv)
+    assert code == 2 and lines == []
+    assert len(err) == 1 and err[0].startswith("ring: error: ")
+    return err[0]
 
 
 def test_every_swept_device_lies_in_a_closed_ring(swept):
@@ -30,33 +125,238 @@ def test_every_swept_device_lies_in_a_closed_ring(swept):
         assert unringed_devices(cell) == [], name
 
 
-def test_ring_opened_by_one_gap_fails(swept):
-    out, _ = swept
-    cell = top_cell(out / "gds" / "guardring_ptap_3x3.gds")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    middle = (x0 + x1) / 2
-    opened = without_tap(cell, ((middle - 0.1, y0 - 1), (middle + 0.1, y0 + 1.0)))
-    assert tap_holes(opened) == []
-    assert len(unringed_devices(opened)) == 1
-
-
 def test_gap_in_one_of_two_rings_is_found(swept):
-    out, _ = swept
-    cell = top_cell(out / "gds" / "tgate_inverter_n1_p2_l0p15.gds")
+    cell = swept_cell(swept, TGATE)
     (x0, y0), (x1, y1) = cell.bounding_box()
     opened = without_tap(cell, ((x1 - 1.0, y1 - 3.0), (x1 + 1, y1 - 2.8)))
     missing = unringed_devices(opened)
     assert len(missing) == 1 and missing[0].y0 > (y0 + y1) / 2
 
 
-def test_cell_with_no_ring_fails(swept):
-    out, _ = swept
-    cell = top_cell(out / "gds" / "guardring_ntap_5x4.gds")
-    bare = without_tap(cell, ((-100, -100), (100, 100)))
-    assert tap_holes(bare) == []
-    assert len(unringed_devices(bare)) == 1
-
-
 def test_cell_with_no_device_cannot_pass():
     with pytest.raises(RingError, match="no device diffusion"):
         unringed_devices(gdstk.Cell("empty"))
+    assert check_cell(gdstk.Cell("mirror_empty")).failures == ["no device diffusion to check"]
+
+
+@pytest.mark.parametrize("source, kind, supply", [(PTAP, "ptap", "vss"), (NTAP, "ntap", "vdd")])
+def test_ringed_sensitive_cell_passes(swept, tmp_path, capsys, source, kind, supply):
+    path = write(tmp_path, flat_copy(swept, source, "mirror_ringtest"))
+    code, lines, err = run(capsys, path)
+    assert (code, err) == (0, [])
+    assert lines == [f"ring: pass mirror_ringtest: {kind} ring tied to {supply}, contacted on four sides, "
+                     f"around 1 device diffusion", "ring: PASS 1 sensitive instance"]
+
+
+def test_every_swept_sensitive_cell_passes(swept, capsys):
+    out, cells = swept
+    sensitive = [name for name in cells if is_sensitive(name)]
+    assert sensitive, "the sweep holds no cell of a sensitive generator"
+    for name in sensitive:
+        code, lines, err = run(capsys, out / "gds" / f"{name}.gds")
+        assert (code, err) == (0, []), lines
+        assert lines[-1].startswith("ring: PASS ") and all(line.startswith("ring: pass ") for line in lines[:-1])
+
+
+def test_ring_opened_by_one_gap_fails(swept, tmp_path, capsys):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    hole = ring_hole(cell)
+    opened = without_tap(cell, ((hole.cx - 0.1, hole.y0 - 1.0), (hole.cx + 0.1, hole.y0 + 0.1)))
+    opened.name = "mirror_ringtest"
+    line = single_failure(capsys, write(tmp_path, opened))
+    assert line.startswith("ring: FAIL mirror_ringtest: 1 of 1 device diffusion lies in no closed tap ring, the first ")
+
+
+def test_cell_with_no_ring_fails(swept, tmp_path, capsys):
+    bare = drop(flat_copy(swept, NTAP, "diffpair_bare"), "tap", lambda box: True)
+    line = single_failure(capsys, write(tmp_path, bare))
+    assert line.startswith("ring: FAIL diffpair_bare: 1 of 1 device diffusion lies in no closed tap ring, the first ")
+
+
+def test_devices_in_two_rings_fail(swept, tmp_path, capsys):
+    line = single_failure(capsys, write(tmp_path, flat_copy(swept, TGATE, "mirror_tiles")))
+    assert line == "ring: FAIL mirror_tiles: the device diffusions are split over 2 tap rings"
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+@pytest.mark.parametrize("cut", ["licon", "mcon"])
+def test_side_without_contact_fails(swept, tmp_path, capsys, cut, side):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    drop(cell, cut, beside(ring_hole(cell), side))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == f"ring: FAIL mirror_ringtest: the {side} band has no {cut}"
+
+
+def test_supply_label_removed_fails(swept, tmp_path, capsys):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    cell.remove(supply_label(cell, "vss"))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: no vdd or vss label on met1"
+
+
+def test_label_of_another_name_fails(swept, tmp_path, capsys):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    supply_label(cell, "vss").text = "d"
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: no vdd or vss label on met1"
+
+
+def test_supply_label_on_another_layer_fails(swept, tmp_path, capsys):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    label = supply_label(cell, "vss")
+    label.layer, label.texttype = LABELS["li1"][0]
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: no vdd or vss label on met1"
+
+
+def test_supply_label_in_a_subcell_fails(swept, tmp_path, capsys):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    label = supply_label(cell, "vss")
+    cell.remove(label)
+    holder = gdstk.Cell("ringtest_label")
+    holder.add(label)
+    cell.add(gdstk.Reference(holder))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: no vdd or vss label on met1"
+
+
+def test_supply_label_off_the_ring_fails(swept, tmp_path, capsys):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    supply_label(cell, "vss").origin = supply_label(cell, "g").origin
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: no vdd or vss label on met1 that reaches the ring's mcons"
+
+
+def test_ring_with_both_supplies_fails(swept, tmp_path, capsys):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    vss = supply_label(cell, "vss")
+    cell.add(gdstk.Label("vdd", (vss.origin[0] + 0.5, vss.origin[1]), layer=vss.layer, texttype=vss.texttype))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: the ring's met1 carries both vdd and vss labels"
+
+
+def test_several_failures_are_all_named(swept, tmp_path, capsys):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    hole = ring_hole(cell)
+    drop(cell, "licon", beside(hole, "left"))
+    drop(cell, "mcon", beside(hole, "right"))
+    cell.remove(supply_label(cell, "vss"))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == ("ring: FAIL mirror_ringtest: the left band has no licon; the right band has no mcon; "
+                    "no vdd or vss label on met1")
+
+
+@pytest.mark.parametrize("ringed_first", [True, False])
+def test_one_unringed_instance_of_two_fails(swept, tmp_path, capsys, ringed_first):
+    ringed = flat_copy(swept, PTAP, "mirror_ringed")
+    bare = drop(flat_copy(swept, PTAP, "diffpair_bare"), "tap", lambda box: True)
+    first, second = (ringed, bare) if ringed_first else (bare, ringed)
+    top = gdstk.Cell("pair")
+    top.add(gdstk.Reference(first, (0, 0)), gdstk.Reference(second, (12.5, 3)))
+    code, lines, err = run(capsys, write(tmp_path, top))
+    assert (code, err) == (1, [])
+    expected = {ringed.name: "pass pair/mirror_ringed at {}: ptap ring tied to vss",
+                bare.name: "FAIL pair/diffpair_bare at {}: 1 of 1 device diffusion lies in no closed tap ring"}
+    for line, cell, origin in zip(lines, (first, second), ("(0.0, 0.0)", "(12.5, 3.0)")):
+        assert line.startswith("ring: " + expected[cell.name].format(origin))
+    assert lines[2] == "ring: FAIL 1 of 2 sensitive instances"
+
+
+def test_instance_paths_carry_the_placed_origin(swept, tmp_path, capsys):
+    mirror = flat_copy(swept, PTAP, "mirror_ringed")
+    block = gdstk.Cell("bias")
+    block.add(gdstk.Reference(mirror, (2.5, -2)))
+    top = gdstk.Cell("vfc")
+    top.add(gdstk.Reference(block, (10, 5)))
+    top.add(gdstk.Reference(block, (10, 5), rotation=math.pi / 2))
+    top.add(gdstk.Reference(block, (10, 5), rotation=math.pi / 2, x_reflection=True))
+    top.add(gdstk.Reference(block, (0, 20), columns=2, rows=1, spacing=(30, 0)))
+    code, lines, err = run(capsys, write(tmp_path, top))
+    assert (code, err) == (0, [])
+    places = [line.removeprefix("ring: pass ").split(": ")[0] for line in lines[:-1]]
+    assert places == ["vfc/bias/mirror_ringed at (12.5, 3.0)", "vfc/bias/mirror_ringed at (12.0, 7.5)",
+                      "vfc/bias/mirror_ringed at (8.0, 7.5)", "vfc/bias/mirror_ringed at (2.5, 18.0)",
+                      "vfc/bias/mirror_ringed at (32.5, 18.0)"]
+    assert lines[-1] == "ring: PASS 5 sensitive instances"
+
+
+def test_each_distinct_cell_is_checked_once(swept, tmp_path, capsys, monkeypatch):
+    checked = []
+    monkeypatch.setattr(ring, "check_cell", lambda cell: checked.append(cell.name) or check_cell(cell))
+    mirror = flat_copy(swept, PTAP, "mirror_ringed")
+    top = gdstk.Cell("pair")
+    top.add(gdstk.Reference(mirror, (0, 0)), gdstk.Reference(mirror, (10, 0)))
+    code, lines, _ = run(capsys, write(tmp_path, top))
+    assert code == 0 and len(lines) == 3 and checked == ["mirror_ringed"]
+
+
+def test_top_cell_with_no_sensitive_instance_fails(swept, capsys):
+    out, _ = swept
+    code, lines, err = run(capsys, out / "gds" / f"{TGATE}.gds")
+    assert (code, err) == (1, [])
+    assert lines == [f"ring: FAIL {TGATE}: no sensitive instance to check", "ring: FAIL 0 sensitive instances"]
+
+
+def test_missing_file_is_an_error(tmp_path, capsys):
+    assert "does not exist" in assert_error(capsys, tmp_path / "absent.gds")
+
+
+def test_random_bytes_are_an_error(tmp_path, capsys):
+    path = tmp_path / "noise.gds"
+    path.write_bytes(random.Random(7).randbytes(4000))
+    assert "cannot be read as GDS" in assert_error(capsys, path)
+
+
+def test_truncated_gds_is_an_error(swept, tmp_path, capsys):
+    out, _ = swept
+    data = (out / "gds" / f"{PTAP}.gds").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(data[:len(data) // 2])
+    assert "cannot be read as GDS" in assert_error(capsys, path)
+
+
+def test_missing_cell_is_an_error(swept, tmp_path, capsys):
+    path = write(tmp_path, flat_copy(swept, PTAP, "mirror_ringtest"))
+    assert "holds no cell mirror_absent" in assert_error(capsys, path, "mirror_absent")
+
+
+def test_placement_of_an_absent_cell_is_an_error(tmp_path, capsys):
+    top = gdstk.Cell("vfc")
+    top.add(gdstk.Reference("mirror_absent"))
+    with pytest.raises(RingError, match="vfc places cell mirror_absent, which the GDS does not hold"):
+        sensitive_placements(top)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top)
+    library.write_gds(str(tmp_path / "vfc.gds"))
+    assert "Missing referenced cell mirror_absent" in assert_error(capsys, tmp_path / "vfc.gds")
+
+
+def test_looping_hierarchy_is_an_error(tmp_path, capsys):
+    vfc, bias, top = gdstk.Cell("vfc"), gdstk.Cell("bias"), gdstk.Cell("top")
+    vfc.add(gdstk.Reference(bias))
+    bias.add(gdstk.Reference(vfc))
+    top.add(gdstk.Reference(vfc))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, vfc, bias)
+    library.write_gds(str(tmp_path / "top.gds"))
+    assert "loops back on itself at top/vfc/bias/vfc" in assert_error(capsys, tmp_path / "top.gds")
+
+
+def test_two_top_cells_need_a_name(swept, tmp_path, capsys):
+    path = write(tmp_path, flat_copy(swept, PTAP, "mirror_ringtest"), flat_copy(swept, NTAP, "diffpair_ringtest"))
+    assert "2 top cells (diffpair_ringtest, mirror_ringtest)" in assert_error(capsys, path)
+    code, lines, _ = run(capsys, path, "diffpair_ringtest")
+    assert code == 0 and lines[0].startswith("ring: pass diffpair_ringtest: ntap ring tied to vdd")
+
+
+def test_no_arguments_is_an_error(capsys):
+    assert_error(capsys)
+
+
+def test_command_exit_codes(swept, tmp_path):
+    ringed = write(tmp_path, flat_copy(swept, PTAP, "mirror_ringtest"))
+    bare = write(tmp_path, drop(flat_copy(swept, PTAP, "diffpair_bare"), "tap", lambda box: True))
+    codes = [subprocess.run([sys.executable, "-m", "arrangelib.checks.ring", str(path)], cwd=ROOT,
+                            capture_output=True, text=True).returncode
+             for path in (ringed, bare, tmp_path / "absent.gds")]
+    assert codes == [0, 1, 2]

@@ -1,55 +1,333 @@
 from __future__ import annotations
 
+import argparse
+import math
+import os
+import sys
+import tempfile
+import warnings
+from dataclasses import dataclass, field
+from pathlib import Path
+
 import gdstk
 
-from ..geometry import Rect
-from ..kit import LAYERS
+from ..geometry import Rect, layer_polygons
+from ..kit import GRID, LABELS
+from ..primitives import GENERATORS, generator_for
+from ..primitives.tile import KINDS
+
+SUPPLIES = ("vdd", "vss")
+IMPLANT_KINDS = {implant: kind for kind, (implant, _) in KINDS.items()}
+
+# box edges taken from the file and from gdstk's booleans can differ in the last bit, so box comparisons allow this
+SLACK = 1e-6
 
 
 class RingError(ValueError):
     pass
 
 
-def layer_polygons(cell: gdstk.Cell, layer: str) -> list[gdstk.Polygon]:
-    number, datatype = LAYERS[layer]
-    flat = cell.copy(f"{cell.name}_flat").flatten()
-    return [polygon for polygon in flat.polygons if polygon.layer == number and polygon.datatype == datatype]
+@dataclass
+class RingReport:
+    """What the ring check found in one sensitive cell, and every reason it fails."""
+
+    cell: str
+    diffusions: int = 0
+    kind: str | None = None
+    supply: str | None = None
+    failures: list[str] = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return not self.failures
+
+    def summary(self) -> str:
+        if self.failures:
+            return "; ".join(self.failures)
+        return (f"{self.kind} ring tied to {self.supply}, contacted on four sides, "
+                f"around {counted(self.diffusions, 'device diffusion')}")
+
+
+def counted(number: int, noun: str) -> str:
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
+def point(x: float, y: float) -> str:
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    return f"({round(x, 6) + 0.0}, {round(y, 6) + 0.0})"
+
+
+def bounds(polygon: gdstk.Polygon) -> Rect:
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return Rect(x0, y0, x1, y1)
+
+
+def within(inner: gdstk.Polygon, outer: gdstk.Polygon) -> bool:
+    return not gdstk.boolean(inner, outer, "not")
+
+
+def merged(cell: gdstk.Cell, layer: str) -> list[gdstk.Polygon]:
+    return gdstk.boolean(layer_polygons(cell, layer), [], "or")
+
+
+def holes_of(taps: list[gdstk.Polygon]) -> list[gdstk.Polygon]:
+    if not taps:
+        return []
+    extent = Rect.bounding(bounds(tap) for tap in taps)
+    frame = extent.grow(1.0)
+    outside = gdstk.boolean(gdstk.rectangle((frame.x0, frame.y0), (frame.x1, frame.y1)), taps, "not")
+    return [region for region in outside if extent.grow(SLACK).contains(bounds(region))]
 
 
 def tap_holes(cell: gdstk.Cell) -> list[gdstk.Polygon]:
     """The regions that the merged tap layer closes off from the outside."""
-    taps = layer_polygons(cell, "tap")
-    if not taps:
-        return []
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    frame = gdstk.rectangle((x0 - 1, y0 - 1), (x1 + 1, y1 + 1))
-    merged = gdstk.boolean(taps, [], "or")
-    outside = gdstk.boolean(frame, merged, "not")
-    holes = []
-    for region in outside:
-        (rx0, ry0), (rx1, ry1) = region.bounding_box()
-        if rx0 > x0 - 1 + 1e-6 and ry0 > y0 - 1 + 1e-6 and rx1 < x1 + 1 - 1e-6 and ry1 < y1 + 1 - 1e-6:
-            holes.append(region)
-    return holes
+    return holes_of(merged(cell, "tap"))
 
 
-def enclosing_hole(cell: gdstk.Cell, box: Rect) -> gdstk.Polygon | None:
-    target = gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1))
-    for hole in tap_holes(cell):
-        if not gdstk.boolean(target, hole, "not"):
-            return hole
+def hole_around(diffusion: gdstk.Polygon, holes: list[gdstk.Polygon]) -> int | None:
+    box = bounds(diffusion)
+    for index, hole in enumerate(holes):
+        if bounds(hole).grow(SLACK).contains(box) and within(diffusion, hole):
+            return index
     return None
+
+
+def ring_around(hole: gdstk.Polygon, taps: list[gdstk.Polygon]) -> int | None:
+    """The tap polygon that closes the hole: the smallest one that spans the hole and borders it."""
+    box = bounds(hole)
+    # half a grid step reaches the bordering tap and is not lost in the booleans' 1 nm rounding
+    border = gdstk.offset(hole, GRID / 2)
+    candidates = [index for index, tap in enumerate(taps)
+                  if bounds(tap).grow(SLACK).contains(box) and gdstk.boolean(border, tap, "and")]
+    if not candidates:
+        return None
+    return min(candidates, key=lambda index: bounds(taps[index]).width * bounds(taps[index]).height)
 
 
 def unringed_devices(cell: gdstk.Cell) -> list[Rect]:
     """Every device diffusion that does not lie in a hole of a closed tap ring."""
-    diffusions = layer_polygons(cell, "diff")
+    diffusions = merged(cell, "diff")
     if not diffusions:
         raise RingError(f"{cell.name} has no device diffusion to check")
-    open_boxes = []
-    for polygon in gdstk.boolean(diffusions, [], "or"):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        box = Rect(x0, y0, x1, y1)
-        if enclosing_hole(cell, box) is None:
-            open_boxes.append(box)
-    return open_boxes
+    holes = tap_holes(cell)
+    return [bounds(diffusion) for diffusion in diffusions if hole_around(diffusion, holes) is None]
+
+
+def side_strips(ring: Rect, hole: Rect) -> dict[str, Rect]:
+    """The part of the ring's extent beside each side of the hole, corners left out."""
+    return {
+        "bottom": Rect(hole.x0, ring.y0, hole.x1, hole.y0),
+        "top": Rect(hole.x0, hole.y1, hole.x1, ring.y1),
+        "left": Rect(ring.x0, hole.y0, hole.x0, hole.y1),
+        "right": Rect(hole.x1, hole.y0, ring.x1, hole.y1),
+    }
+
+
+def cuts_on(cuts: list[gdstk.Polygon], ring: gdstk.Polygon) -> list[gdstk.Polygon]:
+    extent = bounds(ring).grow(SLACK)
+    return [cut for cut in cuts if extent.contains(bounds(cut)) and within(cut, ring)]
+
+
+def ring_kind(cell: gdstk.Cell, ring: gdstk.Polygon) -> str:
+    found = [kind for implant, kind in IMPLANT_KINDS.items() if gdstk.boolean(ring, layer_polygons(cell, implant), "and")]
+    return found[0] if len(found) == 1 else "tap"
+
+
+def tied_supplies(cell: gdstk.Cell, mcons: list[gdstk.Polygon]) -> tuple[list[gdstk.Label], set[str]]:
+    """The cell's own supply labels on met1 text, and the names of those that sit on met1 reaching the mcons."""
+    text = LABELS["met1"][0]
+    labels = [label for label in cell.labels if (label.layer, label.texttype) == text and label.text in SUPPLIES]
+    if not labels or not mcons:
+        return labels, set()
+    metal = [shape for shape in merged(cell, "met1") if gdstk.boolean(shape, mcons, "and")]
+    return labels, {label.text for label in labels if any(shape.contain(label.origin) for shape in metal)}
+
+
+def check_cell(cell: gdstk.Cell) -> RingReport:
+    """Whether the cell's devices, flattened, sit in one closed ring contacted on four sides and tied to a supply."""
+    report = RingReport(cell.name)
+    diffusions = sorted(merged(cell, "diff"), key=lambda polygon: (bounds(polygon).y0, bounds(polygon).x0))
+    report.diffusions = len(diffusions)
+    if not diffusions:
+        report.failures.append("no device diffusion to check")
+        return report
+
+    # devices in one hole
+    taps = merged(cell, "tap")
+    holes = holes_of(taps)
+    found = [hole_around(diffusion, holes) for diffusion in diffusions]
+    outside = [diffusion for diffusion, hole in zip(diffusions, found) if hole is None]
+    if outside:
+        first = bounds(outside[0])
+        verb = "lies" if len(outside) == 1 else "lie"
+        report.failures.append(f"{len(outside)} of {counted(len(diffusions), 'device diffusion')} {verb} in no closed "
+                               f"tap ring, the first from {point(first.x0, first.y0)} to {point(first.x1, first.y1)}")
+    used = sorted({hole for hole in found if hole is not None})
+    if not used:
+        return report
+    rings = {ring_around(holes[hole], taps) for hole in used}
+    if None in rings:
+        report.failures.append("no tap polygon borders the hole around the device diffusions")
+        return report
+    if len(rings) > 1:
+        report.failures.append(f"the device diffusions are split over {len(rings)} tap rings")
+        return report
+    if len(used) > 1:
+        report.failures.append(f"the device diffusions are split over {len(used)} holes of one tap ring")
+        return report
+    ring, hole = taps[rings.pop()], holes[used[0]]
+    report.kind = ring_kind(cell, ring)
+
+    # contacts beside every side of the hole
+    licons, mcons = cuts_on(layer_polygons(cell, "licon"), ring), cuts_on(layer_polygons(cell, "mcon"), ring)
+    for side, strip in side_strips(bounds(ring), bounds(hole)).items():
+        reach = strip.grow(SLACK)
+        missing = [name for name, cuts in (("licon", licons), ("mcon", mcons))
+                   if not any(reach.contains(bounds(cut)) for cut in cuts)]
+        if missing:
+            report.failures.append(f"the {side} band has no {' and no '.join(missing)}")
+
+    # supply label on the ring's metal
+    labels, supplies = tied_supplies(cell, mcons)
+    if not labels:
+        report.failures.append("no vdd or vss label on met1")
+    elif not supplies:
+        report.failures.append("no vdd or vss label on met1 that reaches the ring's mcons")
+    elif len(supplies) > 1:
+        report.failures.append("the ring's met1 carries both vdd and vss labels")
+    else:
+        report.supply = supplies.pop()
+    return report
+
+
+def is_sensitive(name: str) -> bool:
+    generator = generator_for(name)
+    return generator is not None and GENERATORS[generator].sensitive
+
+
+Transform = tuple[float, float, float, float, float, float]
+IDENTITY: Transform = (1.0, 0.0, 0.0, 1.0, 0.0, 0.0)
+
+
+def placed(outer: Transform, reference: gdstk.Reference, offset) -> Transform:
+    """The transform from a placed cell to the top cell, applied as gdstk does: reflect, scale, rotate, move."""
+    a, b, c, d, e, f = outer
+    cos, sin = math.cos(reference.rotation), math.sin(reference.rotation)
+    scale = reference.magnification
+    flip = -1.0 if reference.x_reflection else 1.0
+    p, q, r, s = scale * cos, -scale * sin * flip, scale * sin, scale * cos * flip
+    x, y = reference.origin[0] + offset[0], reference.origin[1] + offset[1]
+    return (a * p + b * r, a * q + b * s, c * p + d * r, c * q + d * s, a * x + b * y + e, c * x + d * y + f)
+
+
+def sensitive_placements(top: gdstk.Cell) -> list[tuple[str, gdstk.Cell]]:
+    """Every sensitive instance under the top cell, the top cell itself included, named by path and origin."""
+    found = [(top.name, top)] if is_sensitive(top.name) else []
+
+    def visit(cell: gdstk.Cell, path: tuple[str, ...], transform: Transform) -> None:
+        for reference in cell.references:
+            child = reference.cell
+            if isinstance(child, str):
+                raise RingError(f"{'/'.join(path)} places cell {child}, which the GDS does not hold")
+            if child.name in path:
+                raise RingError(f"the hierarchy loops back on itself at {'/'.join(path + (child.name,))}")
+            offsets = reference.repetition.get_offsets() if reference.repetition.size else [(0.0, 0.0)]
+            for offset in offsets:
+                local = placed(transform, reference, offset)
+                here = path + (child.name,)
+                if is_sensitive(child.name):
+                    found.append((f"{'/'.join(here)} at {point(local[4], local[5])}", child))
+                visit(child, here, local)
+
+    visit(top, (top.name,), IDENTITY)
+    return found
+
+
+def read_library(path: Path) -> gdstk.Library:
+    if not path.exists():
+        raise RingError(f"{path} does not exist")
+    if not path.is_file():
+        raise RingError(f"{path} is not a file")
+
+    # gdstk reports what it cannot read on the C stderr stream and in Python warnings, and may still return a
+    # partial library, so both are caught and anything said on either fails the read
+    with tempfile.TemporaryFile() as said, warnings.catch_warnings(record=True) as warned:
+        warnings.simplefilter("always")
+        sys.stderr.flush()
+        saved = os.dup(2)
+        os.dup2(said.fileno(), 2)
+        failure = None
+        try:
+            library = gdstk.read_gds(str(path), unit=1e-6)
+        except OSError as error:
+            failure = error
+        finally:
+            sys.stderr.flush()
+            os.dup2(saved, 2)
+            os.close(saved)
+        said.seek(0)
+        notes = said.read().decode(errors="replace").replace("[GDSTK]", "").splitlines()
+    notes = [" ".join(note.split()) for note in notes + [str(warning.message) for warning in warned]]
+    message = "; ".join(dict.fromkeys(note for note in notes if note))
+    if failure is not None or message:
+        raise RingError(f"{path} cannot be read as GDS: {message or failure}")
+    return library
+
+
+def read_top(path: Path, name: str | None = None) -> gdstk.Cell:
+    library = read_library(path)
+    if name is not None:
+        for cell in library.cells:
+            if cell.name == name:
+                return cell
+        raise RingError(f"{path} holds no cell {name}")
+    tops = library.top_level()
+    if not tops:
+        raise RingError(f"{path} holds no cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise RingError(f"{path} has {len(tops)} top cells ({names}); name the one to check")
+    return tops[0]
+
+
+class Arguments(argparse.ArgumentParser):
+    def error(self, message: str):
+        raise RingError(message)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = Arguments(prog="python3 -m arrangelib.checks.ring",
+                       description="Prove that every sensitive primitive under a cell sits in its own closed guard "
+                                   "ring, contacted on four sides and tied to a supply.")
+    parser.add_argument("gds", type=Path, help="GDS file to check")
+    parser.add_argument("cell", nargs="?", help="cell to check, by default the file's only top cell")
+    try:
+        arguments = parser.parse_args(argv)
+        top = read_top(arguments.gds, arguments.cell)
+        placements = sensitive_placements(top)
+    except RingError as error:
+        print(f"ring: error: {error}", file=sys.stderr)
+        return 2
+
+    if not placements:
+        print(f"ring: FAIL {top.name}: no sensitive instance to check")
+        print("ring: FAIL 0 sensitive instances")
+        return 1
+    reports: dict[str, RingReport] = {}
+    failed = 0
+    for place, cell in placements:
+        if cell.name not in reports:
+            reports[cell.name] = check_cell(cell)
+        report = reports[cell.name]
+        failed += not report.passed
+        print(f"ring: {'pass' if report.passed else 'FAIL'} {place}: {report.summary()}")
+    total = counted(len(placements), "sensitive instance")
+    if failed:
+        print(f"ring: FAIL {failed} of {total}")
+        return 1
+    print(f"ring: PASS {total}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,8 +4,11 @@ from dataclasses import dataclass
 from typing import Callable
 
 from ..kit import MOS_LIMITS
-from ..params import Choice, Flag, Length, ParameterError
+from ..params import Choice, Count, Counts, Flag, Length, ParameterError
+from .diffpair import build_diffpair, diffpair_name
 from .guardring import build_guardring, ring_name
+from .mirror import POLARITIES, build_mirror, mirror_name
+from .placement import PATTERNS
 from .tgate import WIRINGS, build_tgate, check_wiring, tgate_name
 from .tile import KINDS
 
@@ -59,4 +62,29 @@ GENERATORS = {
         "l": Length(max(NFET["lmin"], PFET["lmin"]), 100.0, drawn=True),
         "well": Flag(default=False),
     }, combination=lambda wiring, well, **sizes: check_wiring(wiring, well)),
+    "mirror": Generator(build_mirror, mirror_name, sensitive=True, params={
+        "polarity": Choice(POLARITIES),
+        "w": Length(max(NFET["wmin"], PFET["wmin"]), 100.0, drawn=True),
+        "l": Length(max(NFET["lmin"], PFET["lmin"]), 100.0, drawn=True),
+        "ratios": Counts(1, 16, 1, 8),
+        "cascode": Flag(default=False),
+        "dummies": Count(0, 4, default=1),
+        "gate": Flag(default=False),
+    }),
+    "diffpair": Generator(build_diffpair, diffpair_name, sensitive=True, params={
+        "polarity": Choice(POLARITIES),
+        "w": Length(max(NFET["wmin"], PFET["wmin"]), 100.0, drawn=True),
+        "l": Length(max(NFET["lmin"], PFET["lmin"]), 100.0, drawn=True),
+        "units": Count(2, 32, even=True),
+        "pattern": Choice(PATTERNS),
+        "dummies": Count(0, 4, default=1),
+    }),
 }
+
+
+def generator_for(cell_name: str) -> str | None:
+    """The generator whose cells are named like this one, or None for a cell of no generator."""
+    for name in GENERATORS:
+        if cell_name.startswith(f"{name}_"):
+            return name
+    return None

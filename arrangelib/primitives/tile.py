@@ -2,9 +2,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..checks.ring import layer_polygons
 from ..devices import Device, DeviceError, column_port, gate_port
-from ..geometry import Instance, Layout, Rect, snap, snap_out
+from ..geometry import Instance, Layout, Rect, layer_polygons, snap, snap_out
 from ..kit import check_grid
 
 BAND = 0.41
@@ -72,6 +71,20 @@ def farthest_from_ring(inner: Rect, box: Rect) -> float:
     x = min(max(inner.cx, box.x0), box.x1)
     y = min(max(inner.cy, box.y0), box.y1)
     return min(x - inner.x0, inner.x1 - x, y - inner.y0, inner.y1 - y)
+
+
+def check_reach(layout: Layout, inner: Rect) -> None:
+    """Refuse a ring around inner that leaves any diffusion of the layout beyond the kit's latch-up reach."""
+    # Magic grows the latch-up reach from the ring's contacts, so it is taken here from the middle of
+    # the band, which refuses boxes about 0.1 um short of what Magic's own check allows
+    reach, contacts = layout.rules.tap_reach, inner.grow(BAND / 2)
+    for polygon in layer_polygons(layout.cell, "diff"):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        distance = farthest_from_ring(contacts, Rect(x0, y0, x1, y1))
+        if distance >= reach - 1e-9:
+            raise DeviceError(f"{layout.name}: an inner box of {inner.width:g} x {inner.height:g} um puts "
+                              f"diffusion {distance:.3f} um from the ring's contacts, and the latch-up rules "
+                              f"LU.2 and LU.3 need under {reach:g} um")
 
 
 def terminal_pad(layout: Layout, column: Rect) -> Rect:
@@ -159,16 +172,7 @@ class Tile:
             raise DeviceError(f"{self.layout.name}: an inner box of {inner.width:g} x {inner.height:g} um cannot "
                               f"hold its device; it needs {least.width:.3f} x {least.height:.3f} um")
 
-        # Magic grows the latch-up reach from the ring's contacts, so it is taken here from the middle of
-        # the band, which refuses boxes about 0.1 um short of what Magic's own check allows
-        reach, contacts = self.layout.rules.tap_reach, inner.grow(BAND / 2)
-        for polygon in layer_polygons(self.layout.cell, "diff"):
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            distance = farthest_from_ring(contacts, Rect(x0, y0, x1, y1))
-            if distance >= reach - 1e-9:
-                raise DeviceError(f"{self.layout.name}: an inner box of {inner.width:g} x {inner.height:g} um puts "
-                                  f"diffusion {distance:.3f} um from the ring's contacts, and the latch-up rules "
-                                  f"LU.2 and LU.3 need under {reach:g} um")
+        check_reach(self.layout, inner)
         self.ring = draw_ring(self.layout, self.kind, inner)
 
         # a strap is as tall as the 0.23 um column it leaves

@@ -149,3 +149,76 @@ wiring = "nor2"
 wn = 1.0
 wp = 2.0
 l = 0.4
+
+# mirrors: the 1/M mirror, a cascoded pfet mirror with unequal outputs, a single pass device and a
+# cascoded current-source bank
+
+[[mirror]]
+polarity = "nfet"
+w = 4.0
+l = 1.0
+ratios = [2, 1]
+
+[[mirror]]
+polarity = "pfet"
+w = 2.0
+l = 0.5
+ratios = [1, 1, 3]
+cascode = true
+
+[[mirror]]
+polarity = "pfet"
+w = 4.0
+l = 0.5
+ratios = [1]
+gate = true
+
+[[mirror]]
+polarity = "nfet"
+w = 1.0
+l = 0.5
+ratios = [2, 3, 3]
+cascode = true
+gate = true
+dummies = 2
+
+# diff pairs: a comparator pair of 16/0.5 a side, an A1 pair of 40/1 a side, and two small pfet pairs
+
+[[diffpair]]
+polarity = "nfet"
+w = 4.0
+l = 0.5
+units = 4
+pattern = "abba"
+
+[[diffpair]]
+polarity = "nfet"
+w = 10.0
+l = 1.0
+units = 4
+pattern = "abba_baab"
+
+[[diffpair]]
+polarity = "pfet"
+w = 1.0
+l = 0.15
+units = 2
+pattern = "abba"
+
+[[diffpair]]
+polarity = "pfet"
+w = 2.0
+l = 0.5
+units = 2
+pattern = "abba_baab"
+dummies = 2
+
+# two units a side in two rows with no dummies, whose gate links once stood too near the tail link
+
+[[diffpair]]
+polarity = "pfet"
+w = 0.42
+l = 0.15
+units = 2
+pattern = "abba_baab"
+dummies = 0

@@ -1,0 +1,73 @@
+from __future__ import annotations
+
+from fractions import Fraction
+
+DUMMY = None
+PATTERNS = ("abba", "abba_baab")
+
+
+def mirror_row(ratios: tuple[int, ...], dummies: int = 0) -> list[int | None]:
+    """The branch of each slot of a mirror row, input first, with dummies (None) at both ends.
+
+    Units are placed in mirror pairs about the row's centre, so every branch with an even count has its
+    centroid there. One unit of an odd branch takes the centre slot of an odd row, the input's when it is
+    odd; the other odd branches share the innermost pairs, nearest the centre in branch order, and miss
+    the centre by one slot or more. The remaining pairs are dealt out from the centre in proportion to
+    each branch's count, so that no branch clumps at one distance.
+    """
+    if not ratios or any(count < 1 for count in ratios):
+        raise ValueError(f"ratios must be counts of at least 1 unit, not {list(ratios)}")
+    if dummies < 0:
+        raise ValueError(f"dummies must not be negative, not {dummies}")
+    total = sum(ratios)
+    slots: list[int | None] = [DUMMY] * total
+
+    # slots by distance from the centre, the centre itself alone when the row is odd
+    pairs = [(total // 2 - 1 - step, (total + 1) // 2 + step) for step in range(total // 2)]
+    singles = [branch for branch, count in enumerate(ratios) if count % 2]
+    if total % 2:
+        slots[total // 2] = singles.pop(0)
+    for left, right in zip(singles[0::2], singles[1::2]):
+        inner_left, inner_right = pairs.pop(0)
+        slots[inner_left], slots[inner_right] = left, right
+
+    # pairs dealt out in proportion, ties to the lower branch
+    wanted = [count // 2 for count in ratios]
+    dealt = [0] * len(ratios)
+    share = sum(wanted)
+    for step, (left, right) in enumerate(pairs):
+        open_branches = [b for b in range(len(ratios)) if dealt[b] < wanted[b]]
+        branch = max(open_branches, key=lambda b: (Fraction(wanted[b] * (step + 1), share) - dealt[b], -b))
+        dealt[branch] += 1
+        slots[left] = slots[right] = branch
+    return [DUMMY] * dummies + slots + [DUMMY] * dummies
+
+
+def diffpair_rows(units: int, pattern: str, dummies: int = 0) -> list[list[int | None]]:
+    """Rows of sides, 0 for the side of inp and 1 for inn, bottom row first, with dummies at both ends."""
+    if units < 2 or units % 2:
+        raise ValueError(f"a diff pair needs an even number of units per side, not {units}")
+    if dummies < 0:
+        raise ValueError(f"dummies must not be negative, not {dummies}")
+    cycle = [0, 1, 1, 0]
+    if pattern == "abba":
+        rows = [[cycle[index % 4] for index in range(2 * units)]]
+    elif pattern == "abba_baab":
+        lower = [cycle[index % 4] for index in range(units)]
+        rows = [lower, [1 - side for side in lower]]
+    else:
+        raise ValueError(f"unknown diff pair pattern {pattern!r}; use one of {', '.join(PATTERNS)}")
+    return [[DUMMY] * dummies + row + [DUMMY] * dummies for row in rows]
+
+
+def centroids(rows: list[list[int | None]]) -> dict[int, tuple[Fraction, Fraction]]:
+    """The centroid of each label over all rows, in slot pitches and row pitches."""
+    sums: dict[int, list] = {}
+    for y, row in enumerate(rows):
+        for x, label in enumerate(row):
+            if label is not DUMMY:
+                entry = sums.setdefault(label, [0, 0, 0])
+                entry[0] += x
+                entry[1] += y
+                entry[2] += 1
+    return {label: (Fraction(sx, n), Fraction(sy, n)) for label, (sx, sy, n) in sorted(sums.items())}

@@ -1,0 +1,194 @@
+import json
+import re
+
+import gdstk
+import pytest
+
+from arrangelib.build import read_cases
+from arrangelib.kit import LABELS, LAYERS
+from arrangelib.primitives import GENERATORS
+from arrangelib.primitives.diffpair import build_diffpair
+from arrangelib.primitives.mirror import build_mirror
+from arrangelib.primitives.placement import diffpair_rows, mirror_row
+from arrangelib.primitives.rows import FIRST, PITCH, TRACK
+from conftest import CASES
+
+METALS = ("met1", "met2", "met3")
+CUTS = {"via1": ("met1", "met2"), "via2": ("met2", "met3")}
+
+
+def swept_cases(generator):
+    return [params for name, params in read_cases(CASES) if name == generator]
+
+
+def devices_of(text):
+    """Each transistor line of a subcircuit as (drain, gate, source, bulk)."""
+    return [tuple(line.split()[1:5]) for line in text.splitlines() if line.startswith("XM")]
+
+
+def wiring(path):
+    """The top cell's own wiring as nets, each with its metal area per layer and its cuts per kind.
+
+    Nets are traced from the drawn shapes alone: merged metal on each layer, joined where a cut's centre
+    lies inside both of its metals, and named by the labels on met2.
+    """
+    (top,) = gdstk.read_gds(str(path)).top_level()
+
+    def shapes(layer):
+        return [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer]]
+
+    pieces = [(layer, polygon) for layer in METALS for polygon in gdstk.boolean(shapes(layer), [], "or")]
+    parent = list(range(len(pieces)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    def holding(layer, point):
+        return [index for index, (found, polygon) in enumerate(pieces)
+                if found == layer and gdstk.inside([point], polygon)[0]]
+
+    cuts = []
+    for cut, (lower, upper) in CUTS.items():
+        for polygon in shapes(cut):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            centre = ((x0 + x1) / 2, (y0 + y1) / 2)
+            below, above = holding(lower, centre), holding(upper, centre)
+            assert len(below) == 1 and len(above) == 1, (path, cut, centre)
+            parent[find(below[0])] = find(above[0])
+            cuts.append((cut, below[0]))
+
+    text_layer = LABELS["met2"][0]
+    nets = {}
+    for label in top.labels:
+        if (label.layer, label.texttype) == text_layer:
+            (index,) = holding("met2", label.origin)
+            nets[label.text] = find(index)
+    measured = {}
+    for name, root in nets.items():
+        areas = {layer: 0.0 for layer in METALS}
+        for index, (layer, polygon) in enumerate(pieces):
+            if find(index) == root:
+                areas[layer] += polygon.area()
+        counts = {cut: sum(1 for kind, index in cuts if kind == cut and find(index) == root) for cut in CUTS}
+        measured[name] = {"areas": areas, "cuts": counts}
+    return measured
+
+
+@pytest.mark.parametrize("params", swept_cases("mirror"), ids=lambda params: GENERATORS["mirror"].cell_name(**params))
+def test_mirror_subcircuit_repeats_every_unit(swept, params):
+    out, _ = swept
+    cell = GENERATORS["mirror"].cell_name(**params)
+    text = (out / "spice" / f"{cell}.spice").read_text()
+    rail = "vss" if params["polarity"] == "nfet" else "vdd"
+    branches = len(params["ratios"])
+    common = "g" if params["gate"] else "d0"
+    devices = devices_of(text)
+    labels = mirror_row(params["ratios"], params["dummies"])
+    rows = 2 if params["cascode"] else 1
+    assert len(devices) == rows * len(labels)
+    assert devices.count((rail,) * 4) == rows * 2 * params["dummies"]
+    assert all(re.search(rf"L={params['l']:.4g} W={params['w']:.4g}$", line)
+               for line in text.splitlines() if line.startswith("XM"))
+
+    # mirror devices on the common gate, cascodes on vcas, each cascode over its own mirror device
+    active = [device for device in devices if device != (rail,) * 4]
+    mirrors = [device for device in active if device[2] == rail]
+    assert all(device[1] == common and device[3] == rail for device in mirrors)
+    assert len(mirrors) == sum(params["ratios"])
+    if params["cascode"]:
+        cascodes = [device for device in active if device[1] == "vcas"]
+        assert len(cascodes) == len(mirrors)
+        assert sorted(device[2] for device in cascodes) == sorted(device[0] for device in mirrors)
+        assert len({device[0] for device in mirrors}) == len(mirrors)
+        outputs = [device[0] for device in cascodes]
+    else:
+        outputs = [device[0] for device in mirrors]
+    assert [outputs.count(f"d{branch}") for branch in range(branches)] == list(params["ratios"])
+    ports = text.splitlines()[0].split()[2:]
+    expected = [f"d{branch}" for branch in range(branches)] + ["g"] * params["gate"] + ["vcas"] * params["cascode"]
+    assert ports == expected + [rail]
+
+
+@pytest.mark.parametrize("params", swept_cases("diffpair"),
+                         ids=lambda params: GENERATORS["diffpair"].cell_name(**params))
+def test_diffpair_subcircuit_has_equal_sides(swept, params):
+    out, _ = swept
+    cell = GENERATORS["diffpair"].cell_name(**params)
+    text = (out / "spice" / f"{cell}.spice").read_text()
+    rail = "vss" if params["polarity"] == "nfet" else "vdd"
+    devices = devices_of(text)
+    rows = diffpair_rows(params["units"], params["pattern"], params["dummies"])
+    assert len(devices) == sum(len(row) for row in rows)
+    assert devices.count(("outp", "inp", "tail", rail)) == params["units"]
+    assert devices.count(("outn", "inn", "tail", rail)) == params["units"]
+    assert devices.count((rail,) * 4) == 2 * params["dummies"] * len(rows)
+    assert text.splitlines()[0].split()[2:] == ["inp", "inn", "outp", "outn", "tail", rail]
+
+
+@pytest.mark.parametrize("params", swept_cases("diffpair"),
+                         ids=lambda params: GENERATORS["diffpair"].cell_name(**params))
+def test_diffpair_sides_are_wired_alike(swept, params):
+    out, _ = swept
+    cell = GENERATORS["diffpair"].cell_name(**params)
+    report = json.loads((out / "reports" / f"{cell}.json").read_text())["routes"]
+    measured = wiring(out / "gds" / f"{cell}.gds")
+    for first, second in (("inp", "inn"), ("outp", "outn")):
+        assert report[first] == report[second], (first, second)
+        assert measured[first]["cuts"] == measured[second]["cuts"]
+        for layer in METALS:
+            assert measured[first]["areas"][layer] == pytest.approx(measured[second]["areas"][layer], abs=1e-6), layer
+        assert measured[first]["cuts"]["via1"] == params["units"]
+        assert report[first]["cuts"] == sum(measured[first]["cuts"].values())
+
+        # every track crosses the whole ring, and the met2 is nothing but tracks
+        tracks = measured[first]["areas"]["met2"] / TRACK
+        assert tracks == pytest.approx(round(tracks / ring_width(out, cell)) * ring_width(out, cell), abs=1e-6)
+
+
+def ring_width(out, cell):
+    (top,) = gdstk.read_gds(str(out / "gds" / f"{cell}.gds")).top_level()
+    taps = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == LAYERS["tap"]]
+    return max(polygon.bounding_box()[1][0] for polygon in taps) - min(polygon.bounding_box()[0][0] for polygon in taps)
+
+
+def test_drain_route_length_by_hand(swept):
+    # diffpair_nfet_abba_u4_w4_l0p5_d1: each drain has one track across the ring and four stubs, every
+    # stub running from its column's end past the nearer track to the farther one
+    out, cells = swept
+    cell = "diffpair_nfet_abba_u4_w4_l0p5_d1"
+    assert cell in cells
+    report = json.loads((out / "reports" / f"{cell}.json").read_text())["routes"]
+    by_hand = ring_width(out, cell) + 4 * (FIRST + PITCH)
+    assert report["outp"]["length_um"] == pytest.approx(by_hand, abs=1e-6)
+    assert report["outn"]["length_um"] == pytest.approx(by_hand, abs=1e-6)
+
+
+def test_an_uneven_route_would_be_seen(device_cache):
+    # the same measurement on a pair whose outn track is drawn twice tells the sides apart
+    layout, _ = build_diffpair(device_cache, "nfet", 1.0, 0.15, 2, "abba", 1)
+    (outn,) = [label for label in layout.cell.labels if label.text == "outn"]
+    x, y = outn.origin
+    layout.cell.add(gdstk.rectangle((x - 0.5, y + 0.14), (x + 0.5, y + 0.3), *LAYERS["met2"]))
+    path = device_cache.folder.parent / "uneven.gds"
+    layout.write(path)
+    measured = wiring(path)
+    assert measured["outn"]["areas"]["met2"] > measured["outp"]["areas"]["met2"] + 0.1
+
+
+@pytest.mark.parametrize("build, params, message", [
+    (build_diffpair, dict(polarity="nfet", w=1.0, l=0.15, units=3, pattern="abba", dummies=1), "even number"),
+    (build_diffpair, dict(polarity="nfet", w=1.0, l=0.15, units=2, pattern="abab", dummies=1), "unknown diff pair"),
+    (build_mirror, dict(polarity="nfet", w=1.0, l=0.15, ratios=(2, 0), cascode=False, dummies=1, gate=False),
+     "at least 1 unit"),
+])
+def test_bad_arrays_are_refused(device_cache, build, params, message):
+    with pytest.raises(ValueError, match=message):
+        build(device_cache, **params)
+
+
+def test_array_past_the_latch_up_reach_is_refused(device_cache):
+    with pytest.raises(ValueError, match="LU.2 and LU.3"):
+        build_diffpair(device_cache, "nfet", 32.0, 0.15, 16, "abba", 0)

@@ -8,9 +8,12 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 
 | Part | State |
 | --- | --- |
-| guardring (p-tap in substrate, n-tap in n-well) | built, six swept cases |
+| guardring (p-tap in substrate, n-tap in n-well) | built, eight swept cases |
 | tgate (transmission gate, inverter, NOR2, optional n-well port) | built, seventeen swept cases |
-| mirror, diffpair, caparray, resarray | not built |
+| mirror (ratioed, optional low-voltage cascode, own guard ring) | built, four swept cases |
+| diffpair (common-centroid ABBA in one row or ABBA over BAAB, own guard ring) | built, five swept cases |
+| ring check of the sensitive primitives | runs on every swept mirror and diff pair |
+| caparray, resarray | not built |
 | vfc, sample_hold | not built |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
@@ -22,8 +25,9 @@ After cloning, with the sign-off lock copied in (`make lock`):
 | Command | What it does |
 | --- | --- |
 | `make signoff` | builds every layout and netlist from source, then runs `signoff run signoff/vfc.toml` |
-| `make test` | builds every layout, runs the unit tests, then the same sign-off |
+| `make test` | builds every layout, runs the unit tests and the ring check, then the same sign-off |
 | `make layout` | checks every case of tests/cases/primitives.toml, then builds them into build/gds and build/spice |
+| `make ring` | runs the ring check on every swept cell whose generator carries its own guard ring |
 | `make lock` | copies the locked specification beside the project's files |
 
 CI runs .ci/run, which installs what these commands use and calls `make test`.
