@@ -203,11 +203,16 @@ a channel stands 0.32 um from the row edge that its stubs leave, which keeps
 the via1 landing clear of the other terminals at that edge. The common source
 of a row, the rail of a mirror or the tail of a diff pair, is a track across
 the middle of the row's diffusion with a via1 on every unit's source column.
-Links between tracks are on met3.
+Links between tracks are on met3. A link at an end of the array runs over the
+outermost dummies, or just outside the outermost units when the rows have no
+dummies, so that no gate or drain wire crosses a unit of another branch or
+side. Tests trace each net from the GDS and require this of every swept cell.
 
 A row can end in dummies. A dummy is a unit whose gate, source and drain are
-joined on met1 to the ring's side band, so it sits on the rail and appears in
-the subcircuit as a device with all four terminals on it. The ring clears
+joined to the ring's side band by a met1 bar along its gate side, so it sits
+on the rail and appears in the subcircuit as a device with all four terminals
+on it. The bar stays narrow because a block over whole dummies would be wide
+metal, with a larger spacing to the ring, once the units pass 3 um. The ring clears
 everything inside it by 0.3 um, and an array that would put a diffusion beyond
 the latch-up reach is refused as for the guard ring.
 

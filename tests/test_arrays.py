@@ -69,12 +69,28 @@ def wiring(path):
     measured = {}
     for name, root in nets.items():
         areas = {layer: 0.0 for layer in METALS}
+        members = [polygon for index, (layer, polygon) in enumerate(pieces) if find(index) == root]
         for index, (layer, polygon) in enumerate(pieces):
             if find(index) == root:
                 areas[layer] += polygon.area()
         counts = {cut: sum(1 for kind, index in cuts if kind == cut and find(index) == root) for cut in CUTS}
-        measured[name] = {"areas": areas, "cuts": counts}
+        measured[name] = {"areas": areas, "cuts": counts, "shapes": members}
     return measured
+
+
+def unit_diffusions(out, cell):
+    """The diffusion of every placed unit with the drain net that the subcircuit gives it, in placing order."""
+    (top,) = gdstk.read_gds(str(out / "gds" / f"{cell}.gds")).top_level()
+    drains = [device[0] for device in devices_of((out / "spice" / f"{cell}.spice").read_text())]
+    assert len(top.references) == len(drains)
+    found = []
+    for reference, drain in zip(top.references, drains):
+        placed = gdstk.Cell("placed")
+        placed.add(gdstk.Reference(reference.cell, reference.origin, reference.rotation,
+                                   x_reflection=reference.x_reflection))
+        (diffusion,) = placed.get_polygons(layer=LAYERS["diff"][0], datatype=LAYERS["diff"][1])
+        found.append((drain, diffusion))
+    return found
 
 
 @pytest.mark.parametrize("params", swept_cases("mirror"), ids=lambda params: GENERATORS["mirror"].cell_name(**params))
@@ -146,6 +162,37 @@ def test_diffpair_sides_are_wired_alike(swept, params):
         # every track crosses the whole ring, and the met2 is nothing but tracks
         tracks = measured[first]["areas"]["met2"] / TRACK
         assert tracks == pytest.approx(round(tracks / ring_width(out, cell)) * ring_width(out, cell), abs=1e-6)
+
+
+@pytest.mark.parametrize("params", swept_cases("diffpair"),
+                         ids=lambda params: GENERATORS["diffpair"].cell_name(**params))
+def test_no_gate_or_drain_wire_crosses_the_other_side(swept, params):
+    out, _ = swept
+    cell = GENERATORS["diffpair"].cell_name(**params)
+    measured = wiring(out / "gds" / f"{cell}.gds")
+    units = unit_diffusions(out, cell)
+    rail = "vss" if params["polarity"] == "nfet" else "vdd"
+    assert {"outp", "outn"} <= {drain for drain, _ in units} <= {"outp", "outn", rail}
+    for own, other in (("p", "n"), ("n", "p")):
+        theirs = [diffusion for drain, diffusion in units if drain == f"out{other}"]
+        for net in (f"in{own}", f"out{own}"):
+            assert not gdstk.boolean(measured[net]["shapes"], theirs, "and"), (cell, net)
+    assert gdstk.boolean(measured["tail"]["shapes"], [diffusion for _, diffusion in units], "and")
+
+
+@pytest.mark.parametrize("params", swept_cases("mirror"), ids=lambda params: GENERATORS["mirror"].cell_name(**params))
+def test_no_drain_wire_crosses_another_branch(swept, params):
+    out, _ = swept
+    cell = GENERATORS["mirror"].cell_name(**params)
+    measured = wiring(out / "gds" / f"{cell}.gds")
+    labels = mirror_row(params["ratios"], params["dummies"])
+    units = unit_diffusions(out, cell)
+    assert len(units) == len(labels) * (2 if params["cascode"] else 1)
+    branches = [labels[index % len(labels)] for index in range(len(units))]
+    for branch in range(len(params["ratios"])):
+        others = [diffusion for (_, diffusion), found in zip(units, branches) if found not in (branch, None)]
+        if others:
+            assert not gdstk.boolean(measured[f"d{branch}"]["shapes"], others, "and"), (cell, branch)
 
 
 def ring_width(out, cell):

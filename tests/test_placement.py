@@ -53,6 +53,14 @@ def test_pairs_are_dealt_in_proportion_rather_than_nested():
     assert runs >= 5
 
 
+@pytest.mark.parametrize("ratios, minor", [((6, 2), 1), ((2, 6), 0)])
+def test_a_small_branch_lies_inside_the_large_one_in_either_order(ratios, minor):
+    row = mirror_row(ratios, 0)
+    slots = [slot for slot, branch in enumerate(row) if branch == minor]
+    assert len(slots) == 2 and 0 < slots[0] and slots[1] < len(row) - 1
+    assert row[0] == row[-1] == 1 - minor
+
+
 @pytest.mark.parametrize("ratios, dummies", [((), 0), ((0, 1), 0), ((2, -1), 0), ((2, 1), -1)])
 def test_bad_ratios_are_refused(ratios, dummies):
     with pytest.raises(ValueError):

@@ -105,8 +105,7 @@ def _links(array: Array, rows, tracks) -> dict[str, tuple[float, float, float]]:
     found: dict[str, list[float]] = {}
     for net, y in tracks:
         found.setdefault(net, []).append(y)
-    units = array.units
-    left, right = units[0].instance.bbox.cx, units[len(rows[0]) - 1].instance.bbox.cx
+    left, right = array.end("left"), array.end("right")
     middle = (left + right) / 2
 
     # a short row leaves the gate links too near the tail link, so they move out over the ring

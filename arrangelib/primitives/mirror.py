@@ -75,7 +75,7 @@ def build_mirror(devices: DeviceCache, polarity: str, w: float, l: float, ratios
     if cascode:
         tracks["vcas"] = array.track("vcas", vcas_y)
     if not gate:
-        array.link("d0", lower[0].instance.bbox.cx, gate_y, drain_y["d0"])
+        array.link("d0", array.end("left"), gate_y, drain_y["d0"])
     array.tie_dummies()
 
     signals = drains + (["g"] if gate else []) + (["vcas"] if cascode else [])

@@ -125,6 +125,16 @@ class Array:
             self.routes.add(net, 0.0, 1)
         return y
 
+    def end(self, side: str) -> float:
+        """Where a link may run across the rows at one end without crossing a unit other than a dummy."""
+        index = 0 if side == "left" else -1
+        ends = [[unit for unit in self.units if unit.row == row][index] for row in {unit.row for unit in self.units}]
+        if all(unit.label is None for unit in ends):
+            return snap(ends[0].instance.bbox.cx)
+        if side == "left":
+            return snap_out(min(unit.diffusion.x0 for unit in ends) - LINK / 2, False)
+        return snap_out(max(unit.diffusion.x1 for unit in ends) + LINK / 2, True)
+
     def close(self) -> Ring:
         """The ring around everything drawn so far, with the latch-up reach checked first."""
         inner = self.layout.bbox.grow(CLEARANCE).snapped()
@@ -155,20 +165,28 @@ class Array:
         self.routes.add(net, round(upper - lower, 6), 2)
 
     def tie_dummies(self) -> None:
-        """Join each run of dummies at a row end to the ring's side band on met1."""
+        """Join each run of dummies at a row end to the ring's side band by one met1 bar on the gate side.
+
+        The bar runs from the gate contacts to just over the ends of the source and drain columns. A block
+        over whole dummies would be wide metal, with its larger spacing, once the units pass 3 um.
+        """
+        overlap = 0.1
         for row in sorted({unit.row for unit in self.units}):
             units = [unit for unit in self.units if unit.row == row]
             for run, side in ((_run(units), "left"), (_run(units[::-1]), "right")):
                 if not run:
                     continue
-                shapes = [unit.column(0) for unit in run] + [unit.column(1) for unit in run] + \
-                         [unit.gate for unit in run]
-                box = Rect.bounding(shapes)
-                if side == "left":
-                    box = Rect(snap(self.inner.x0 - BAND / 2), box.y0, box.x1, box.y1)
+                columns = Rect.bounding([unit.column(index) for unit in run for index in (0, 1)])
+                gates = Rect.bounding([unit.gate for unit in run])
+                if run[0].gate_side == "bottom":
+                    y0, y1 = gates.y0, columns.y0 + overlap
                 else:
-                    box = Rect(box.x0, box.y0, snap(self.inner.x1 + BAND / 2), box.y1)
-                self.layout.rect("met1", box.snapped())
+                    y0, y1 = columns.y1 - overlap, gates.y1
+                if side == "left":
+                    x0, x1 = self.inner.x0 - BAND / 2, columns.x1
+                else:
+                    x0, x1 = columns.x0, self.inner.x1 + BAND / 2
+                self.layout.rect("met1", Rect(x0, y0, x1, y1).snapped())
 
 
 def _run(units: list[Unit]) -> list[Unit]:

@@ -222,3 +222,14 @@ l = 0.15
 units = 2
 pattern = "abba_baab"
 dummies = 0
+
+# long wide dummies, whose tie to the ring was once a block of wide met1 too near the ring's band
+
+[[mirror]]
+polarity = "nfet"
+w = 12.0
+l = 6.0
+ratios = [1]
+cascode = true
+gate = true
+dummies = 2

@@ -10,7 +10,7 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | --- | --- |
 | guardring (p-tap in substrate, n-tap in n-well) | built, eight swept cases |
 | tgate (transmission gate, inverter, NOR2, optional n-well port) | built, seventeen swept cases |
-| mirror (ratioed, optional low-voltage cascode, own guard ring) | built, four swept cases |
+| mirror (ratioed, optional low-voltage cascode, own guard ring) | built, five swept cases |
 | diffpair (common-centroid ABBA in one row or ABBA over BAAB, own guard ring) | built, five swept cases |
 | ring check of the sensitive primitives | runs on every swept mirror and diff pair |
 | caparray, resarray | not built |
