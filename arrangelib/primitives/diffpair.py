@@ -2,9 +2,8 @@ from __future__ import annotations
 
 from ..devices import DeviceCache, number_name
 from ..spice import Subcircuit
-from .mirror import rail_of
 from .placement import diffpair_rows
-from .rows import FIRST, LINK, PITCH, Array
+from .rows import FIRST, LINK, PITCH, Array, rail_of
 
 GATES = ("inp", "inn")
 DRAINS = ("outp", "outn")
@@ -81,18 +80,15 @@ def _two_rows(array: Array, rows) -> list[tuple[str, float]]:
     # the nearer gate track of one row is the farther of the other, which evens out the stubs
     lower_gate = {"inp": bottom - FIRST, "inn": bottom - FIRST - PITCH}
     upper_gate = {"inn": ceiling + FIRST, "inp": ceiling + FIRST + PITCH}
-    for unit in lower:
-        if unit.label is not None:
+    for row, gate_y in ((lower, lower_gate), (upper, upper_gate)):
+        for unit in row:
+            if unit.label is None:
+                continue
             gate, drain = GATES[unit.label], DRAINS[unit.label]
-            array.stub(gate, unit.gate.cx, unit.gate.y0, lower_gate[gate])
+            gate_below = unit.gate_side == "bottom"
+            array.stub(gate, unit.gate.cx, unit.gate.y0 if gate_below else unit.gate.y1, gate_y[gate])
             outlet = unit.column(0)
-            array.stub(drain, outlet.cx, outlet.y1, drain_y[drain])
-    for unit in upper:
-        if unit.label is not None:
-            gate, drain = GATES[unit.label], DRAINS[unit.label]
-            array.stub(gate, unit.gate.cx, unit.gate.y1, upper_gate[gate])
-            outlet = unit.column(0)
-            array.stub(drain, outlet.cx, outlet.y0, drain_y[drain])
+            array.stub(drain, outlet.cx, outlet.y1 if gate_below else outlet.y0, drain_y[drain])
     tails = [array.over_diffusion("tail", [unit for unit in row if unit.label is not None], 1)
              for row in (lower, upper)]
     return [*lower_gate.items(), *drain_y.items(), *upper_gate.items(), ("tail", tails[0]), ("tail", tails[1])]

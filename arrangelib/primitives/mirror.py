@@ -4,7 +4,7 @@ from ..devices import DeviceCache, number_name
 from ..geometry import Rect
 from ..spice import Subcircuit
 from .placement import mirror_row
-from .rows import FIRST, PITCH, Array, Unit
+from .rows import FIRST, PITCH, Array, Unit, rail_of
 
 POLARITIES = ("nfet", "pfet")
 
@@ -14,11 +14,6 @@ def mirror_name(polarity: str, w: float, l: float, ratios: tuple[int, ...], casc
     ratio = "x".join(str(count) for count in ratios)
     suffix = ("_cascode" if cascode else "") + ("_gate" if gate else "")
     return f"mirror_{polarity}_r{ratio}_w{number_name(w)}_l{number_name(l)}_d{dummies}{suffix}"
-
-
-def rail_of(polarity: str) -> tuple[str, str]:
-    """The guard ring's kind and the rail that it and the sources are tied to."""
-    return ("ptap", "vss") if polarity == "nfet" else ("ntap", "vdd")
 
 
 def build_mirror(devices: DeviceCache, polarity: str, w: float, l: float, ratios: tuple[int, ...],

@@ -7,13 +7,11 @@ PATTERNS = ("abba", "abba_baab")
 
 
 def mirror_row(ratios: tuple[int, ...], dummies: int = 0) -> list[int | None]:
-    """The branch of each slot of a mirror row, input first, with dummies (None) at both ends.
+    """The branch of each slot of a mirror row, the input being branch 0, with dummies (None) at both ends.
 
-    Units are placed in mirror pairs about the row's centre, so every branch with an even count has its
-    centroid there. One unit of an odd branch takes the centre slot of an odd row, the input's when it is
-    odd; the other odd branches share the innermost pairs, nearest the centre in branch order, and miss
-    the centre by one slot or more. The remaining pairs are dealt out from the centre in proportion to
-    each branch's count, so that no branch clumps at one distance.
+    Units go in mirror pairs about the centre. The single unit of an odd branch takes the centre slot of
+    an odd row, the input's first, and any other singles share the innermost pairs. The other pairs are
+    dealt out from the centre in proportion to each branch's count.
     """
     if not ratios or any(count < 1 for count in ratios):
         raise ValueError(f"ratios must be counts of at least 1 unit, not {list(ratios)}")

@@ -47,6 +47,11 @@ class Unit:
         return self.diffusion.y1 if side == "top" else self.diffusion.y0
 
 
+def rail_of(polarity: str) -> tuple[str, str]:
+    """The guard ring's kind and the rail that it, the bulk and the dummies are tied to."""
+    return ("ptap", "vss") if polarity == "nfet" else ("ntap", "vdd")
+
+
 def device_shape(device: Device, layer: str) -> Rect:
     polygons = layer_polygons(device.cell, layer)
     if len(polygons) != 1:
