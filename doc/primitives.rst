@@ -425,9 +425,10 @@ reports into ``build/reports``. Each generator is an array of tables, such as
 ``[[guardring]]`` or ``[[mirror]]``, one table a case. Every case is
 checked against the generator's declared parameters before anything is
 written. A missing key without a default, an unknown key, a value of the wrong
-type (a boolean or a string for a size, a number for ``well``), a size that is
-not finite or not positive, a size out of range or off its grid, a refused
-combination of keys, two cases of one cell name, a generator with no cases and
+type (a boolean or a string for a size, a number for ``well``, a fraction or
+a boolean for a count, anything but a list for ``ratios``), a size that is
+not finite or not positive, a size or count out of range or off its grid, an
+odd number of diff pair units, a refused combination of keys, two cases of one cell name, a generator with no cases and
 a file with no cases each stop the run with one line that names the file, the
 case and the key. Nothing is written in the output folder.
 
