@@ -192,7 +192,7 @@ class DeviceCache:
             shutil.rmtree(work, ignore_errors=True)
 
 
-def _rects(cell: gdstk.Cell, layer: str) -> list[Rect]:
+def layer_rects(cell: gdstk.Cell, layer: str) -> list[Rect]:
     number, datatype = LAYERS[layer]
     found = []
     for polygon in cell.polygons:
@@ -211,11 +211,11 @@ def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
     cell = cells[name]
 
     # one diffusion, crossed by one poly finger per gate
-    diffusions = _rects(cell, "diff")
+    diffusions = layer_rects(cell, "diff")
     if len(diffusions) != 1:
         raise DeviceError(f"{name}: expected one diffusion, found {len(diffusions)}")
     diff = diffusions[0]
-    fingers = sorted((r for r in _rects(cell, "poly") if r.y0 < diff.y0 and r.y1 > diff.y1), key=lambda r: r.cx)
+    fingers = sorted((r for r in layer_rects(cell, "poly") if r.y0 < diff.y0 and r.y1 > diff.y1), key=lambda r: r.cx)
     if len(fingers) != params["nf"]:
         raise DeviceError(f"{name}: expected {params['nf']} gate fingers, found {len(fingers)}")
 
@@ -228,7 +228,7 @@ def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
 
     # met1 within the diffusion's height is a column; beyond it, a gate contact
     columns, gates = [], []
-    for metal in _rects(cell, "met1"):
+    for metal in layer_rects(cell, "met1"):
         if metal.y0 >= diff.y0 - 0.1 and metal.y1 <= diff.y1 + 0.1:
             columns.append(metal)
             continue
@@ -245,7 +245,7 @@ def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
     ports += sorted(gates, key=lambda port: port.name)
     well = MOS_LIMITS[kind]["well"]
     if well:
-        ports += [Port("well", well, Rect.bounding(_rects(cell, well)))]
+        ports += [Port("well", well, Rect.bounding(layer_rects(cell, well)))]
     (x0, y0), (x1, y1) = cell.bounding_box()
     ports = {port.name: port for port in ports}
     return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), ports, cell)

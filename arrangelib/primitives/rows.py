@@ -2,8 +2,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..devices import Device, DeviceError, column_port
-from ..geometry import Instance, Layout, Rect, layer_polygons, snap, snap_out, turned
+from ..devices import Device, DeviceError, column_port, layer_rects
+from ..geometry import Instance, Layout, Rect, snap, snap_out, turned
 from .tile import BAND, CLEARANCE, Ring, check_reach, draw_ring
 
 TRACK = 0.28
@@ -53,11 +53,10 @@ def rail_of(polarity: str) -> tuple[str, str]:
 
 
 def device_shape(device: Device, layer: str) -> Rect:
-    polygons = layer_polygons(device.cell, layer)
-    if len(polygons) != 1:
-        raise DeviceError(f"{device.name}: expected one {layer} shape, found {len(polygons)}")
-    (x0, y0), (x1, y1) = polygons[0].bounding_box()
-    return Rect(round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4))
+    found = layer_rects(device.cell, layer)
+    if len(found) != 1:
+        raise DeviceError(f"{device.name}: expected one {layer} shape, found {len(found)}")
+    return found[0]
 
 
 @dataclass
@@ -93,17 +92,16 @@ class Array:
 
     def place_row(self, labels: list[int | None], y: float, turn: str | None = None) -> list[Unit]:
         row = 1 + max((unit.row for unit in self.units), default=-1)
-        units = []
-        for slot, label in enumerate(labels):
-            x = round(slot * self.pitch, 6)
-            instance = self.layout.place(self.device, x, snap(y), turn)
-            diffusion = turned(self.diffusion, turn).moved(x, snap(y))
-            units.append(Unit(label, row, slot, instance, diffusion))
+        units, y = [], snap(y)
+        xs = [round(slot * self.pitch, 6) for slot in range(len(labels))]
+        for slot, (x, label) in enumerate(zip(xs, labels)):
+            instance = self.layout.place(self.device, x, y, turn)
+            units.append(Unit(label, row, slot, instance, turned(self.diffusion, turn).moved(x, y)))
         self.units += units
 
         # one implant over the row, since the units' own implants stand closer than the implant space
         implant = turned(self.implant, turn)
-        ends = [implant.moved(round(slot * self.pitch, 6), snap(y)) for slot in (0, len(labels) - 1)]
+        ends = [implant.moved(xs[0], y), implant.moved(xs[-1], y)]
         self.layout.rect(self.implant_layer, Rect.bounding(ends).snapped())
         return units
 
