@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CASES := tests/cases/primitives.toml
 
-.PHONY: all layout ring signoff test lock clean
+.PHONY: all layout ring values signoff test lock clean
 
 all: signoff
 
@@ -16,12 +16,17 @@ ring: layout
 	for cell in $$cells; do $(PYTHON) -m arrangelib.checks.ring build/gds/$$cell.gds $$cell || status=1; done; \
 	exit $$status
 
+# each swept capacitor and resistor array by hand from the model cards, against a tt simulation
+values: layout
+	$(PYTHON) -m arrangelib.checks.values $(CASES) --out build
+
 signoff: layout
 	signoff run signoff/vfc.toml
 
 test: layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory ring
+	$(MAKE) --no-print-directory values
 	signoff run signoff/vfc.toml
 
 # the lock is copied aside from the shared folder; CI compares it through signoff and never names it

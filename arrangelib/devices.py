@@ -13,7 +13,8 @@ from pathlib import Path
 import gdstk
 
 from .geometry import Port, Rect
-from .kit import LAYERS, MOS_LIMITS, Kit, check_drawable, find_kit, find_magic
+from .kit import (LAYERS, MIM_LIMITS, MOS_LIMITS, XHIGH_PO_LEAST, XHIGH_PO_WIDTHS, Kit, check_drawable, find_kit,
+                  find_magic)
 from .params import ParameterError, number
 
 
@@ -97,6 +98,37 @@ def check_mos(kind: str, w: float, l: float, nf: int) -> None:
         raise DeviceError(f"{kind} finger count {nf!r} must be a whole number of at least 1")
 
 
+def check_mim(w: float, l: float) -> None:
+    for value, what in ((w, "width"), (l, "length")):
+        try:
+            number(value)
+        except ParameterError as error:
+            raise DeviceError(f"cap_mim_m3_1 {what} {error}") from None
+        if not MIM_LIMITS["least"] - 1e-9 <= value <= MIM_LIMITS["most"] + 1e-9:
+            raise DeviceError(f"cap_mim_m3_1 {what} {value} um is outside {MIM_LIMITS['least']:g} to "
+                              f"{MIM_LIMITS['most']:g} um")
+        try:
+            check_drawable(value, f"cap_mim_m3_1 {what}")
+        except ValueError as error:
+            raise DeviceError(str(error)) from None
+
+
+def check_resistor(width: float, l: float) -> None:
+    if width not in XHIGH_PO_WIDTHS:
+        known = ", ".join(f"{known:g}" for known in XHIGH_PO_WIDTHS)
+        raise DeviceError(f"res_xhigh_po has no width {width!r}; the kit's widths are {known} um")
+    try:
+        number(l)
+    except ParameterError as error:
+        raise DeviceError(f"res_xhigh_po length {error}") from None
+    if l < XHIGH_PO_LEAST - 1e-9:
+        raise DeviceError(f"res_xhigh_po length {l} um is below the {XHIGH_PO_LEAST:g} um that Magic draws")
+    try:
+        check_drawable(l, "res_xhigh_po length")
+    except ValueError as error:
+        raise DeviceError(str(error)) from None
+
+
 MAGIC_SCRIPT = """\
 if {{[catch {{
     cellname rename (UNNAMED) {name}
@@ -128,11 +160,33 @@ class DeviceCache:
             return self.loaded[name]
         params = {"w": w, "l": l, "nf": nf, "m": 1, "guard": 0, "topc": int(top), "botc": int(bottom),
                   "full_metal": 1}
-        device = self._load(name, kind, params) or self._draw(name, kind, params)
+        return self._get(name, kind, params, read_mos)
+
+    def mim(self, w: float, l: float) -> Device:
+        """One cap_mim_m3_1 unit with its top plate contacted on met4 and its bottom plate brought up beside it."""
+        check_mim(w, l)
+        w, l = float(w), float(l)
+        name = f"cap_mim_m3_1_w{number_name(w)}_l{number_name(l)}"
+        params = {"w": w, "l": l, "nx": 1, "ny": 1, "dummy": 0, "square": 0, "dc": 0, "ccov": 100}
+        return self._get(name, "cap_mim_m3_1", params, read_mim)
+
+    def resistor(self, width: float, l: float) -> Device:
+        """One res_xhigh_po unit of a kit width, with its body l um long and both heads on met1."""
+        check_resistor(width, l)
+        width, l = float(width), float(l)
+        kind = f"res_xhigh_po_{width:.2f}".replace(".", "p")
+        name = f"{kind}_l{number_name(l)}"
+        params = {"w": width, "l": l, "nx": 1, "m": 1, "guard": 0, "snake": 0, "full_metal": 1, "dummy": 0}
+        return self._get(name, kind, params, read_resistor)
+
+    def _get(self, name: str, kind: str, params: dict, reader) -> Device:
+        if name in self.loaded:
+            return self.loaded[name]
+        device = self._load(name, kind, params, reader) or self._draw(name, kind, params, reader)
         self.loaded[name] = device
         return device
 
-    def _load(self, name: str, kind: str, params: dict) -> Device | None:
+    def _load(self, name: str, kind: str, params: dict, reader) -> Device | None:
         """A cached device, or None when there is none or it is damaged."""
         gds, record = self.folder / f"{name}.gds", self.folder / f"{name}.json"
         if not (gds.exists() or record.exists()):
@@ -142,7 +196,7 @@ class DeviceCache:
         except (OSError, ValueError) as error:
             return self._discard(record, error, gds)
         try:
-            device = read_mos(name, kind, params, gds)
+            device = reader(name, kind, params, gds)
         except (OSError, ValueError) as error:
             return self._discard(gds, error, record)
         if json.loads(json.dumps(device.to_json())) != data:
@@ -161,7 +215,7 @@ class DeviceCache:
                 stale.unlink()
         return None
 
-    def _draw(self, name: str, kind: str, params: dict) -> Device:
+    def _draw(self, name: str, kind: str, params: dict, reader) -> Device:
         magic = find_magic()
         self.folder.mkdir(parents=True, exist_ok=True)
         work = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=self.folder))
@@ -178,7 +232,7 @@ class DeviceCache:
             if result.returncode != 0 or "arrangelib: magic failed" in output or not drawn.is_file():
                 tail = "; ".join(output.strip().splitlines()[-3:])
                 raise DeviceError(f"Magic could not draw {name} (exit {result.returncode}): {tail}")
-            device = read_mos(name, kind, params, drawn)
+            device = reader(name, kind, params, drawn)
 
             # the record goes in last, so that a run cut short leaves a pair that _load refuses
             gds, record = self.folder / f"{name}.gds", self.folder / f"{name}.json"
@@ -204,11 +258,7 @@ def layer_rects(cell: gdstk.Cell, layer: str) -> list[Rect]:
 
 def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
     """Find the terminals of a drawn transistor from its layers, and refuse one not drawn at the size asked."""
-    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
-    cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
-    if name not in cells:
-        raise DeviceError(f"{gds.name} holds no cell {name}")
-    cell = cells[name]
+    digest, cell = _read_cell(name, gds)
 
     # one diffusion, crossed by one poly finger per gate
     diffusions = layer_rects(cell, "diff")
@@ -248,4 +298,52 @@ def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
         ports += [Port("well", well, Rect.bounding(layer_rects(cell, well)))]
     (x0, y0), (x1, y1) = cell.bounding_box()
     ports = {port.name: port for port in ports}
+    return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), ports, cell)
+
+
+def _read_cell(name: str, gds: Path) -> tuple[str, gdstk.Cell]:
+    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
+    if name not in cells:
+        raise DeviceError(f"{gds.name} holds no cell {name}")
+    return digest, cells[name]
+
+
+def _one(name: str, found: list[Rect], what: str) -> Rect:
+    if len(found) != 1:
+        raise DeviceError(f"{name}: expected one {what}, found {len(found)}")
+    return found[0]
+
+
+def read_mim(name: str, kind: str, params: dict, gds: Path) -> Device:
+    """Find the two plates of a drawn MIM unit: met4 over the capacitor, and the met4 bar beside it on the bottom plate."""
+    digest, cell = _read_cell(name, gds)
+    capacitor = _one(name, layer_rects(cell, "capm"), "capm shape")
+    if abs(capacitor.width - params["w"]) > 1e-6 or abs(capacitor.height - params["l"]) > 1e-6:
+        raise DeviceError(f"{name}: drawn {capacitor.width:g} x {capacitor.height:g} um differs from the "
+                          f"{params['w']:g} x {params['l']:g} um asked")
+    plate = _one(name, layer_rects(cell, "met3"), "met3 plate")
+    over = [rect for rect in layer_rects(cell, "met4") if capacitor.contains(rect)]
+    beside = [rect for rect in layer_rects(cell, "met4") if rect.x0 > capacitor.x1]
+    top, bottom = _one(name, over, "met4 top plate"), _one(name, beside, "met4 bar on the bottom plate")
+    ports = {port.name: port for port in (Port("top", "met4", top), Port("bottom", "met4", bottom),
+                                          Port("plate", "met3", plate))}
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), ports, cell)
+
+
+def read_resistor(name: str, kind: str, params: dict, gds: Path) -> Device:
+    """Find the body and the two met1 heads of a drawn xhigh_po unit, and refuse one not drawn at the size asked."""
+    digest, cell = _read_cell(name, gds)
+    body = _one(name, layer_rects(cell, "polyres"), "resistor body")
+    if abs(body.width - params["w"]) > 1e-6 or abs(body.height - params["l"]) > 1e-6:
+        raise DeviceError(f"{name}: drawn body {body.width:g} x {body.height:g} um differs from the "
+                          f"{params['w']:g} x {params['l']:g} um asked")
+    heads = layer_rects(cell, "met1")
+    top = _one(name, [rect for rect in heads if rect.y0 >= body.y1 - 0.1], "met1 head above the body")
+    bottom = _one(name, [rect for rect in heads if rect.y1 <= body.y0 + 0.1], "met1 head below the body")
+    if len(heads) != 2:
+        raise DeviceError(f"{name}: expected two met1 heads, found {len(heads)}")
+    ports = {port.name: port for port in (Port("top", "met1", top), Port("bottom", "met1", bottom))}
+    (x0, y0), (x1, y1) = cell.bounding_box()
     return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), ports, cell)

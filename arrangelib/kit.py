@@ -29,6 +29,11 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "polyres": (66, 13),
+    "urpm": (79, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -40,6 +45,7 @@ LABELS = {
     "met1": ((68, 5), (68, 16)),
     "met2": ((69, 5), (69, 16)),
     "met3": ((70, 5), (70, 16)),
+    "met4": ((71, 5), (71, 16)),
 }
 
 
@@ -66,8 +72,8 @@ CUTS = {
 }
 
 SKY130_RULES = Rules(
-    width={"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "tap": 0.15},
-    space={"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "tap": 0.27, "diff": 0.27},
+    width={"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "tap": 0.15},
+    space={"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "tap": 0.27, "diff": 0.27},
     cut={"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.2},
     cut_space={"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.2},
     below={"licon": (0.12, 0.12), "mcon": (0.0, 0.0), "via1": (0.055, 0.085), "via2": (0.04, 0.085)},
@@ -76,6 +82,10 @@ SKY130_RULES = Rules(
 )
 
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+# Magic's own bounds for one cap_mim_m3_1 unit, in um, and the shortest xhigh_po body it draws
+MIM_LIMITS = {"least": 2.0, "most": 30.0}
+XHIGH_PO_LEAST = 0.5
 
 MOS_LIMITS = {
     "nfet_01v8": {"wmin": 0.42, "lmin": 0.15, "well": None},

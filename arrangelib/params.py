@@ -57,6 +57,21 @@ class Choice:
 
 
 @dataclass(frozen=True)
+class Listed:
+    """A number from a fixed list, such as the kit's resistor widths."""
+
+    values: tuple[float, ...]
+    default: float | None = None
+
+    def check(self, value) -> float:
+        size = number(value)
+        for known in self.values:
+            if abs(size - known) < 1e-9:
+                return known
+        raise ParameterError(f"must be one of {', '.join(f'{known:g}' for known in self.values)}, not {value!r}")
+
+
+@dataclass(frozen=True)
 class Flag:
     default: bool | None = None
 

@@ -3,23 +3,24 @@ Primitives
 
 Every cell of the VFC is an instance of one of six generators. Each generator
 takes a small set of parameters and writes one GDS cell and one SPICE
-subcircuit from them. Transistors are drawn by Magic's sky130 device
-generators without their own guard rings and are cached under
+subcircuit from them. Transistors, MIM capacitor units and xhigh_po resistor
+units are drawn by Magic's sky130 device generators without their own guard
+rings and are cached under
 ``build/devices`` by parameter set. The generators place them, draw their
 rings and wire them with gdstk. Port labels are drawn in the top cell with
 both the text and the pin purpose of their metal.
 
-Four generators exist at this revision, the guard ring, the transmission
-gate, the mirror and the diff pair. The sizes that every CI run signs off are
-listed in ``tests/cases/primitives.toml``.
+All six exist at this revision, the guard ring, the transmission gate, the
+mirror, the diff pair, the capacitor array and the resistor array. The sizes
+that every CI run signs off are listed in ``tests/cases/primitives.toml``.
 
 Generators are registered in one table, ``arrangelib.primitives.GENERATORS``.
 Each entry gives the build function, the cell-name function, the type and
 range of every parameter, and whether the primitive is sensitive. A sensitive
 primitive carries its own closed guard ring, which the ring check reads from
 that mark, and a cell belongs to the generator whose name starts its own. The
-mirror and the diff pair are sensitive, and so will be the capacitor and
-resistor arrays. The guard ring and the transmission gate are not.
+mirror, the diff pair and the two arrays are sensitive. The guard ring and the
+transmission gate are not.
 
 Devices
 -------
@@ -71,6 +72,13 @@ wide, whichever is more. Up to a length of 0.40 um that is under the met1
 minimum area of 0.083 um2, so each generator grows every unused contact below
 that area away from the diffusion until it meets it.
 
+A MIM unit is requested by width and length, each from 2 to 30 um on the
+0.01 um drawn grid, and an xhigh_po unit by one of the kit's five widths and a
+body length of at least 0.5 um on the same grid. The reader of a MIM unit
+refuses one whose capm shape differs from the request, and the reader of a
+resistor one whose body, the poly resistor mark, differs in width or length.
+Both kinds are cached like transistors.
+
 Terminals
 ---------
 
@@ -93,6 +101,13 @@ rectangle. A device's ports are named as follows.
    * - ``well``
      - nwell
      - the n-well of a pfet
+   * - ``top``, ``bottom``, ``plate``
+     - met4, met4, met3
+     - a MIM unit's top plate over its contacts, the bar beside it on the
+       bottom plate, and the bottom plate
+   * - ``top``, ``bottom``
+     - met1
+     - the heads of an xhigh_po unit above and below its body
 
 Placing a device or a built cell in a layout returns an instance whose ports
 have already moved to where it was placed, so wiring at the level above reads
@@ -381,14 +396,282 @@ signoff's extraction in ``make test`` (``build/signoff/vfc/netlists``).
 A cell is named ``diffpair_POLARITY_PATTERN_uUNITS_wW_lL_dDUMMIES``. The
 subcircuit lists every unit and dummy as its own instance.
 
+Capacitor array
+---------------
+
+The capacitor array draws cap_mim_m3_1 units in rows and columns on one met3
+sheet, which is the common bottom plate ``bot``. Each unit keeps the met4 top
+plate that Magic draws over its contacts, and the met4 bar on its bottom plate
+to its right. The units of a group have their top plates joined on met4 into
+that group's port, and the whole array sits in its own p-tap ring tied to
+``vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Default
+   * - ``w``, ``l``
+     - unit width and length, 2 to 30 um on the 0.01 um drawn grid
+     -
+   * - ``rows``, ``columns``
+     - 1 to 16 active units each way
+     -
+   * - ``groups``
+     - the unit count of each top-plate port, one or two counts that fill the
+       array
+     - one group of every unit
+   * - ``dummies``
+     - true for a ring of dummy units round the active ones
+     - true
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``top``, or ``top1`` and ``top2``
+     - met4
+     - the top plates of each group, on a bus at the left (first group) or
+       right (second group) of the array
+   * - ``bot``
+     - met3
+     - the bottom plate, labelled on the sheet's lower edge where no
+       capacitor lies over it
+   * - ``vss``
+     - met1
+     - the p-tap ring
+
+Units are placed by ``capacitor_grid`` in ``arrangelib.primitives.placement``.
+Sites go in pairs that mirror each other through the centre of the array, and
+the centre site of an odd array takes a unit of a group with an odd count. The
+pairs are dealt out along a serpentine through the lower half in proportion to
+each group's count, so two equal groups form a checkerboard and a 1:2 pair of
+groups interleaves. Every group's centroid falls on the centre when at most one
+count is odd. With two odd counts the last pair dealt is split between them,
+and both centroids miss the centre, as in the split pair ``[1, 1]``.
+
+Each group's top plates are joined without crossing the other group's. The
+first group leaves every unit upwards and the second downwards, each by a met4
+stub 0.8 um wide from the middle of the top plate to a strap in the channel
+between rows. The first group's straps run to a bus at the left of the array
+and the second group's to a bus at the right, so the two combs interleave on
+one layer. A third group would have to cross one of them, and is refused. Every
+channel next to an active row holds a strap of each group, so that every unit
+sees the same metal about it, and every stub has the same length, 0.735 um,
+which the generator writes to ``build/reports/CELL.json``. No wire runs over a
+unit on met3 or met4 other than its own stub, and a test traces this from the
+GDS for every swept array.
+
+Metal4 keeps 0.4 um from every plate, since a top plate is wide metal under
+met4.5b and a dummy's bottom-plate bar is tied to one under met4.5a. A strap
+stands 0.4 um clear of the ends of the bottom-plate bars, which reach 0.14 um
+past each capacitor into the channel, so a channel is 1.48 um high for one
+group and 2.28 um for two. Columns stand 0.4 um apart on the met3 sheet. A
+dummy has its top plate joined to its own bottom-plate bar by met4, so both of
+its plates are ``bot``, and it appears in the subcircuit as a unit from
+``bot`` to ``bot``. Other met3 must stay 1.34 um from any capacitor of the
+array (capm.11), which a block placing the array has to keep.
+
+A cell is named ``caparray_wW_lL_ROWSxCOLUMNS``, with ``_gCOUNTS`` for two
+groups, the counts joined by ``x``, and ``_dummies`` for the dummy ring. The
+subcircuit lists every site as its own instance, row by row from the bottom
+left, top plate first.
+
+Resistor array
+--------------
+
+The resistor array draws res_xhigh_po units side by side in one row, their
+bodies upright, at a pitch of the unit's width plus 0.48 um, which is the
+spacing from an xhigh_po body to other poly. One xhigh_po mark covers the row,
+and one p+ implant covers the ring and everything in it, since the row's own
+implant would stand closer to the ring's than psd.1 allows. The row sits in
+its own p-tap ring tied to ``vss``, which is also the bulk of every unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Values
+     - Default
+   * - ``width``
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um
+     -
+   * - ``length``
+     - body length of a unit, 0.5 to 200 um on the 0.01 um drawn grid
+     -
+   * - ``units``
+     - 1 to 64 active units
+     -
+   * - ``connection``
+     - series or parallel
+     - series
+   * - ``taps``
+     - unit boundaries brought out as ports, in rising order, series only
+     - none
+   * - ``dummies``
+     - 0 to 4 dummy units at each end of the row
+     - 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``a``, ``b``
+     - met1
+     - the ends of the string, or the joined tops and bottoms of parallel
+       units
+   * - ``tapK``
+     - met1
+     - the boundary after the K-th unit from ``a``
+   * - ``vss``
+     - met1
+     - the p-tap ring
+
+In series the units form a serpentine. Unit K is joined to unit K + 1 on met1
+across their heads, at the top when K is even and at the bottom when it is
+odd, so ``a`` is the first unit's bottom head and ``b`` is the last unit's
+free head. Every join spans one gap between neighbouring heads, so all joins
+are equal, and a boundary that is tapped is labelled on its join. In parallel
+one met1 bar across the top heads is ``a`` and one across the bottom heads is
+``b``. No wire crosses a body. The dummies of each end have both heads joined
+to the ring's side band on met1. A test walks the string from ``a`` to ``b``
+on the GDS's met1 and requires it to pass every unit once, in order.
+
+A cell is named ``resarray_wWIDTH_lLENGTH_sUNITS_dDUMMIES`` for a series
+string, with ``_tTAPS`` for its taps joined by ``x``, and with ``p`` in place
+of ``s`` for parallel units. The subcircuit lists every unit and dummy as its
+own instance from the left. The internal nodes of a string are ``midK`` where
+they are not tapped.
+
+Values by hand
+--------------
+
+``python3 -m arrangelib.checks.values CASES`` computes what every swept
+capacitor and resistor array should measure from the kit's typical model
+cards, and compares it with one ngspice run at tt of the generated
+subcircuits. A MIM unit is the area term times ``camimc`` (2.00 fF/um2) plus
+the perimeter term times ``cpmimc`` (0.19 fF/um), with each side shortened by
+``m3_dw`` (0.025 um). An xhigh_po unit of width W and length L is L times
+``rsheet`` (2000 Ohm) over W, plus the end resistance
+-46.62/W\ :sup:`2` + 331.73/W + 20.576 Ohm of the width-specific model, whose
+variation terms are zero at tt. A capacitor is read from the imaginary part of
+the current of a 1 V AC source at 1 MHz on one top port, with every other port
+grounded. A resistor is read from the DC current of a 10 mV source between
+``a`` and the node asked, with the other signal ports left open. The check
+reads the coefficients and the expressions it relies on from the model cards,
+and fails if any is missing, repeated or changed. It fails when any figure
+differs by 2 % or more, which a factor of two or a series string read as
+parallel units exceeds many times over. ``make values`` runs it on the sweep,
+as ``make test`` does.
+
+The table is the output of ``make values`` on the sweep of this revision, run
+on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Terminals
+     - By hand
+     - Simulated
+     - Difference
+   * - ``caparray_w5_l5_2x2_dummies``
+     - top to bot
+     - 213.1 fF
+     - 213.1 fF
+     - 0.000 %
+   * - ``caparray_w6_l6_3x4_g4x8_dummies``
+     - top1 to bot
+     - 303.8 fF
+     - 303.8 fF
+     - 0.000 %
+   * - ``caparray_w6_l6_3x4_g4x8_dummies``
+     - top2 to bot
+     - 607.5 fF
+     - 607.5 fF
+     - 0.000 %
+   * - ``caparray_w6p2_l6p2_2x3_dummies``
+     - top to bot
+     - 485.7 fF
+     - 485.7 fF
+     - 0.000 %
+   * - ``caparray_w4_l4_1x2_g1x1``
+     - top1 to bot
+     - 34.62 fF
+     - 34.62 fF
+     - 0.000 %
+   * - ``caparray_w4_l4_1x2_g1x1``
+     - top2 to bot
+     - 34.62 fF
+     - 34.62 fF
+     - 0.000 %
+   * - ``resarray_w0p69_l17p1_s8_d1``
+     - a to b
+     - 399.7 kOhm
+     - 399.7 kOhm
+     - 0.000 %
+   * - ``resarray_w1p41_l10_p4_d1``
+     - a to b
+     - 3.604 kOhm
+     - 3.604 kOhm
+     - -0.001 %
+   * - ``resarray_w0p69_l5_s6_t2x4_d1``
+     - a to tap2
+     - 29.79 kOhm
+     - 29.79 kOhm
+     - -0.001 %
+   * - ``resarray_w0p69_l5_s6_t2x4_d1``
+     - a to tap4
+     - 59.58 kOhm
+     - 59.58 kOhm
+     - 0.000 %
+   * - ``resarray_w0p69_l5_s6_t2x4_d1``
+     - a to b
+     - 89.38 kOhm
+     - 89.38 kOhm
+     - 0.000 %
+   * - ``resarray_w2p85_l3_s2_d2``
+     - a to b
+     - 4.473 kOhm
+     - 4.473 kOhm
+     - -0.001 %
+   * - ``resarray_w5p73_l2_p2_d0``
+     - a to b
+     - 0.3876 kOhm
+     - 0.3876 kOhm
+     - -0.003 %
+   * - ``resarray_w0p35_l4_s3_d0``
+     - a to b
+     - 70.33 kOhm
+     - 70.33 kOhm
+     - 0.000 %
+
+The two agree to within 0.003 % on every figure.
+
+The subcircuits name the width-specific xhigh_po models, such as
+sky130_fd_pr__res_xhigh_po_0p69, which Magic also extracts. In one ngspice run
+at tt of a single 0.69 x 100 um unit of each model, made while this check was
+written, the width-specific model gave 290.26 kOhm and the kit's generic
+sky130_fd_pr__res_xhigh_po model 315.45 kOhm. The second is the figure that
+section Sensitivity over corners of "arrangelib: SKY130 analog primitives and
+a multivibrator VFC" quotes. R1 is therefore sized with the width-specific
+model, and the R1 case of the sweep is eight 0.69 x 17.1 um units for
+399.7 kOhm.
+
 Ring check
 ----------
 
 ``python3 -m arrangelib.checks.ring GDS [CELL]`` proves the guard rings that
 extraction cannot see. CELL defaults to the file's only top cell. For that
 cell and every instance under it whose generator is sensitive, it flattens
-the sensitive cell and proves three things. Every device diffusion lies in a
-hole of one closed tap ring, all of them in the same hole. The ring has at
+the sensitive cell and proves three things. Every device body lies in a
+hole of one closed tap ring, all of them in the same hole. A body is a
+diffusion, a resistor's poly resistor mark or a MIM unit's capm shape. The ring has at
 least one licon and one mcon on each of its four bands, not counting the
 corners. A vdd or vss text label of that cell itself lies on met1 that reaches
 the ring's mcons.
@@ -409,27 +692,32 @@ building anything.
 Planted faults
 --------------
 
-Two faults of the diff pair are planted by signoff's ``[[fault]]`` entries in
+Three faults are planted by signoff's ``[[fault]]`` entries in
 ``signoff/vfc.toml``, each a patch under ``tests/faults/`` applied to a copy
-of the project. ``diffpair_spacing`` places the units 0.17 um apart, under the
-diffusion spacing, and must fail drc. ``diffpair_ring`` removes the pair's
-ring after it is drawn, and ``make ring`` must fail with ``lie in no closed
-tap ring``.
+of the project. ``diffpair_spacing`` places the diff pair's units 0.17 um
+apart, under the diffusion spacing, and must fail drc. ``diffpair_ring``
+removes the pair's ring after it is drawn, and ``make ring`` must fail with
+``lie in no closed tap ring``. ``caparray_top_plate`` leaves the first active
+unit of every capacitor array without its stub, so that its top plate is off
+its group's strap in the layout while the subcircuit still joins it, and must
+fail lvs.
 
 Cases files
 -----------
 
 ``python3 -m arrangelib.build CASES --out build`` builds every case of a TOML
-file into ``build/gds`` and ``build/spice``, and the diff pairs' wiring
-reports into ``build/reports``. Each generator is an array of tables, such as
+file into ``build/gds`` and ``build/spice``, and the wiring reports of the
+diff pairs and both arrays into ``build/reports``. Each generator is an array of tables, such as
 ``[[guardring]]`` or ``[[mirror]]``, one table a case. Every case is
 checked against the generator's declared parameters before anything is
 written. A missing key without a default, an unknown key, a value of the wrong
 type (a boolean or a string for a size, a number for ``well``, a fraction or
-a boolean for a count, anything but a list for ``ratios``), a size that is
-not finite or not positive, a size or count out of range or off its grid, an
-odd number of diff pair units, a refused combination of keys, two cases of one cell name, a generator with no cases and
-a file with no cases each stop the run with one line that names the file, the
+a boolean for a count, anything but a list for ``ratios``, ``groups`` or
+``taps``), a size that is not finite or not positive, a size or count out of
+range or off its grid, a resistor width that the kit does not offer, an odd
+number of diff pair units, a refused combination of keys such as groups that
+do not fill the array or taps on parallel units, two cases of one cell name, a
+generator with no cases and a file with no cases each stop the run with one line that names the file, the
 case and the key. Nothing is written in the output folder.
 
 Every cell is then built in memory before any is written, so a case that its

@@ -13,6 +13,8 @@ RING = "[[guardring]]\nkind = 'ptap'\nwidth = 3.0\nheight = 3.0\n"
 GATE = "[[tgate]]\nwiring = 'tgate'\nwn = 1.0\nwp = 2.0\nl = 0.15\n"
 MIRROR = "[[mirror]]\npolarity = 'nfet'\nw = 1.0\nl = 0.5\nratios = [2, 1]\n"
 PAIR = "[[diffpair]]\npolarity = 'nfet'\nw = 1.0\nl = 0.5\nunits = 2\npattern = 'abba'\n"
+CAPS = "[[caparray]]\nw = 4.0\nl = 4.0\nrows = 2\ncolumns = 2\n"
+RESISTORS = "[[resarray]]\nwidth = 0.69\nlength = 4.0\nunits = 4\n"
 
 
 def cases_file(tmp_path, text):
@@ -75,6 +77,20 @@ def run_build(tmp_path, capsys, text):
     (PAIR.replace("units = 2", "units = 2.0"), "diffpair case 1", "units", "must be a whole number, not 2.0"),
     (PAIR.replace("'abba'", "'abab'"), "diffpair case 1", "pattern", "must be one of abba, abba_baab"),
     (PAIR.replace("l = 0.5", "l = 0.505"), "diffpair case 1", "l", "nearest drawable values are 0.5 and 0.51 um"),
+    (CAPS.replace("w = 4.0", "w = 1.99"), "caparray case 1", "w", "outside 2 to 30 um"),
+    (CAPS.replace("l = 4.0", "l = 30.01"), "caparray case 1", "l", "outside 2 to 30 um"),
+    (CAPS.replace("rows = 2", "rows = 0"), "caparray case 1", "rows", "0 is outside 1 to 16"),
+    (CAPS.replace("columns = 2", "columns = 17"), "caparray case 1", "columns", "17 is outside 1 to 16"),
+    (CAPS + "groups = [2, 0]\n", "caparray case 1", "groups", "entry 2 is 0, outside 1 to 256"),
+    (CAPS + "groups = 4\n", "caparray case 1", "groups", "must be a list of whole numbers, not 4"),
+    (CAPS + "dummies = 1\n", "caparray case 1", "dummies", "must be true or false, not 1"),
+    (RESISTORS.replace("0.69", "0.7"), "resarray case 1", "width", "must be one of 0.35, 0.69, 1.41, 2.85, 5.73"),
+    (RESISTORS.replace("0.69", "'0.69'"), "resarray case 1", "width", "must be a number, not '0.69'"),
+    (RESISTORS.replace("length = 4.0", "length = 0.49"), "resarray case 1", "length", "outside 0.5 to 200 um"),
+    (RESISTORS.replace("units = 4", "units = 0"), "resarray case 1", "units", "0 is outside 1 to 64"),
+    (RESISTORS + "connection = 'ladder'\n", "resarray case 1", "connection", "must be one of series, parallel"),
+    (RESISTORS + "taps = [1.5]\n", "resarray case 1", "taps", "entry 1 must be a whole number, not 1.5"),
+    (RESISTORS + "dummies = 5\n", "resarray case 1", "dummies", "5 is outside 0 to 4"),
 ])
 def test_bad_value_names_file_case_and_key(tmp_path, capsys, text, case, key, message):
     code, error, untouched = run_build(tmp_path, capsys, text)
@@ -96,6 +112,14 @@ def test_bad_value_names_file_case_and_key(tmp_path, capsys, text, case, key, me
     ("tgate = " + "[" * 3000 + "]" * 3000 + "\n", "cannot read cases"),
     (GATE.replace("'tgate'", "'nor2'") + "well = true\n", "tgate case 1: well = true, a separate n-well port, "
                                                         "is offered for the tgate wiring only, not for nor2"),
+    (CAPS + "groups = [2, 1, 1]\n", "caparray case 1: groups: 3 groups cannot all be joined on met4"),
+    (CAPS + "groups = [2, 1]\n", "caparray case 1: groups: 2+1 units do not fill 2 x 2 = 4 sites"),
+    (CAPS + CAPS.replace("l = 4.0", "l = 4.0\ngroups = [4]"), "caparray case 2: cell caparray_w4_l4_2x2_dummies is "
+                                                                "already made by caparray case 1"),
+    (RESISTORS + "connection = 'parallel'\ntaps = [2]\n", "resarray case 1: taps: a parallel array has no unit "
+                                                            "boundaries to tap"),
+    (RESISTORS + "taps = [3, 1]\n", "resarray case 1: taps: [3, 1] must be in rising order"),
+    (RESISTORS + "taps = [4]\n", "resarray case 1: taps: a string of 4 units has boundaries 1 to 3, not [4]"),
 ])
 def test_garbled_cases_file_fails_in_one_line(tmp_path, capsys, text, message):
     code, error, untouched = run_build(tmp_path, capsys, text)

@@ -158,7 +158,7 @@ def test_registry_declares_every_parameter_of_every_generator():
         assert list(inspect.signature(generator.cell_name).parameters) == accepted, name
         assert all(hasattr(kind, "check") for kind in generator.params.values()), name
     assert {name: generator.sensitive for name, generator in GENERATORS.items()} == {
-        "guardring": False, "tgate": False, "mirror": True, "diffpair": True}
+        "guardring": False, "tgate": False, "mirror": True, "diffpair": True, "caparray": True, "resarray": True}
 
 
 @pytest.mark.parametrize("l, grown", [(0.15, 0), (0.26, 2), (0.3, 2), (0.4, 2), (0.42, 0)])

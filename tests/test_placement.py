@@ -2,7 +2,7 @@ from fractions import Fraction
 
 import pytest
 
-from arrangelib.primitives.placement import DUMMY, PATTERNS, centroids, diffpair_rows, mirror_row
+from arrangelib.primitives.placement import DUMMY, PATTERNS, capacitor_grid, centroids, diffpair_rows, mirror_row
 
 # at most one odd count, so every branch can share the input's centroid
 BALANCED = [(2, 1), (1, 2), (1,), (2,), (2, 2), (4, 4), (4, 2, 2), (8, 1), (2, 3, 4), (1, 2, 2, 6), (3, 2)]
@@ -88,3 +88,50 @@ def test_the_patterns_read_as_named():
 def test_bad_pairs_are_refused(units, pattern):
     with pytest.raises(ValueError):
         diffpair_rows(units, pattern, 1)
+
+
+# at most one odd count, so every group's centroid can fall on the centre
+CENTRED_GRIDS = [(2, 2, (4,)), (4, 4, (8, 8)), (3, 4, (4, 8)), (3, 3, (4, 5)), (3, 3, (1, 8)), (2, 3, (2, 4)),
+                 (4, 4, (4, 12)), (3, 5, (7, 8)), (1, 4, (2, 2)), (5, 5, (12, 13))]
+# two odd counts, which leave one pair split between them
+SPLIT_GRIDS = [(1, 2, (1, 1)), (2, 2, (1, 3)), (2, 3, (3, 3)), (4, 4, (5, 11))]
+
+
+@pytest.mark.parametrize("rows, columns, groups", CENTRED_GRIDS + SPLIT_GRIDS)
+def test_every_site_is_filled_and_counts_are_kept(rows, columns, groups):
+    grid = capacitor_grid(rows, columns, groups)
+    assert len(grid) == rows and all(len(row) == columns for row in grid)
+    cells = [group for row in grid for group in row]
+    assert [cells.count(group) for group in range(len(groups))] == list(groups)
+
+
+@pytest.mark.parametrize("rows, columns, groups", CENTRED_GRIDS)
+def test_every_group_is_centred(rows, columns, groups):
+    centre = (Fraction(columns - 1, 2), Fraction(rows - 1, 2))
+    assert all(found == centre for found in centroids(capacitor_grid(rows, columns, groups)).values())
+
+
+@pytest.mark.parametrize("rows, columns, groups", SPLIT_GRIDS)
+def test_a_split_pair_misses_the_centre_by_at_most_one_pitch_over_the_count(rows, columns, groups):
+    centre = (Fraction(columns - 1, 2), Fraction(rows - 1, 2))
+    found = centroids(capacitor_grid(rows, columns, groups))
+    for group, (x, y) in found.items():
+        assert max(abs(x - centre[0]), abs(y - centre[1])) <= Fraction(max(rows, columns), groups[group])
+
+
+def test_two_equal_groups_make_a_checkerboard():
+    grid = capacitor_grid(4, 4, (8, 8))
+    assert grid == [[0, 1, 0, 1], [1, 0, 1, 0], [0, 1, 0, 1], [1, 0, 1, 0]]
+    assert capacitor_grid(3, 4, (4, 8)) == [[1, 0, 1, 1], [0, 1, 1, 0], [1, 1, 0, 1]]
+
+
+@pytest.mark.parametrize("rows, columns, groups, message", [
+    (2, 2, (1, 2), "do not fill 2 x 2 = 4 sites"),
+    (2, 2, (3, 2), "do not fill"),
+    (2, 2, (), "groups must be counts of at least 1 unit"),
+    (2, 2, (4, 0), "groups must be counts of at least 1 unit"),
+    (0, 2, (0,), "at least one row and one column"),
+])
+def test_groups_that_do_not_fill_the_array_are_refused(rows, columns, groups, message):
+    with pytest.raises(ValueError, match=message):
+        capacitor_grid(rows, columns, groups)

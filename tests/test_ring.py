@@ -136,7 +136,8 @@ def test_gap_in_one_of_two_rings_is_found(swept):
 def test_cell_with_no_device_cannot_pass():
     with pytest.raises(RingError, match="no device diffusion"):
         unringed_devices(gdstk.Cell("empty"))
-    assert check_cell(gdstk.Cell("mirror_empty")).failures == ["no device diffusion to check"]
+    assert check_cell(gdstk.Cell("mirror_empty")).failures == [
+        "no device diffusion, resistor body or MIM plate to check"]
 
 
 @pytest.mark.parametrize("source, kind, supply", [(PTAP, "ptap", "vss"), (NTAP, "ntap", "vdd")])
@@ -360,3 +361,35 @@ def test_command_exit_codes(swept, tmp_path):
                             capture_output=True, text=True).returncode
              for path in (ringed, bare, tmp_path / "absent.gds")]
     assert codes == [0, 1, 2]
+
+
+@pytest.mark.parametrize("source, noun, count", [("caparray_w5_l5_2x2_dummies", "MIM plates", 16),
+                                                 ("resarray_w0p69_l5_s6_t2x4_d1", "resistor bodies", 8)])
+def test_passive_arrays_are_checked_by_their_own_bodies(swept, tmp_path, capsys, source, noun, count):
+    cell = swept_cell(swept, source)
+    code, lines, _ = run(capsys, write(tmp_path, cell))
+    assert code == 0 and lines[0].endswith(f"around {count} {noun}")
+
+    # the ring opened on its left side leaves every body outside any closed ring
+    hole = ring_hole(cell)
+    opened = without_tap(cell, ((hole.x0 - BAND - 1, hole.cy - 0.5), (hole.x0 + 0.1, hole.cy + 0.5)))
+    line = single_failure(capsys, write(tmp_path, opened))
+    assert f"{count} of {count} {noun} lie in no closed tap ring" in line
+
+
+def test_one_mim_plate_outside_the_ring_is_found(swept, tmp_path, capsys):
+    cell = flat_copy(swept, "caparray_w5_l5_2x2_dummies", "caparray_stray")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    layer, datatype = LAYERS["capm"]
+    cell.add(gdstk.rectangle((x1 + 2, y0), (x1 + 4, y0 + 2), layer=layer, datatype=datatype))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert "1 of 17 MIM plates lies in no closed tap ring, the first from" in line
+
+
+def test_mixed_bodies_are_counted_as_device_bodies(swept, tmp_path, capsys):
+    cell = flat_copy(swept, "resarray_w0p35_l4_s3_d0", "resarray_mixed")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    layer, datatype = LAYERS["diff"]
+    cell.add(gdstk.rectangle((x1 + 2, y0), (x1 + 3, y0 + 1), layer=layer, datatype=datatype))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert "1 of 4 device bodies lies in no closed tap ring" in line

@@ -17,6 +17,10 @@ from ..primitives import GENERATORS, generator_for
 from ..primitives.tile import KINDS
 
 SUPPLIES = ("vdd", "vss")
+
+# the layer that marks each kind of device body, and what a body of it is called
+BODIES = {"diff": "device diffusion", "polyres": "resistor body", "capm": "MIM plate"}
+NOTHING = "no device diffusion, resistor body or MIM plate to check"
 IMPLANT_KINDS = {implant: kind for kind, (implant, _) in KINDS.items()}
 
 # box edges taken from the file and from gdstk's booleans can differ in the last bit, so box comparisons allow this
@@ -32,7 +36,8 @@ class RingReport:
     """What the ring check found in one sensitive cell, and every reason it fails."""
 
     cell: str
-    diffusions: int = 0
+    bodies: int = 0
+    noun: str = "device diffusion"
     kind: str | None = None
     supply: str | None = None
     failures: list[str] = field(default_factory=list)
@@ -45,11 +50,15 @@ class RingReport:
         if self.failures:
             return "; ".join(self.failures)
         return (f"{self.kind} ring tied to {self.supply}, contacted on four sides, "
-                f"around {counted(self.diffusions, 'device diffusion')}")
+                f"around {counted(self.bodies, self.noun)}")
+
+
+def plural(noun: str) -> str:
+    return f"{noun[:-1]}ies" if noun.endswith("y") else f"{noun}s"
 
 
 def counted(number: int, noun: str) -> str:
-    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+    return f"{number} {noun}" if number == 1 else f"{number} {plural(noun)}"
 
 
 def point(x: float, y: float) -> str:
@@ -84,10 +93,10 @@ def tap_holes(cell: gdstk.Cell) -> list[gdstk.Polygon]:
     return holes_of(merged(cell, "tap"))
 
 
-def hole_around(diffusion: gdstk.Polygon, holes: list[gdstk.Polygon]) -> int | None:
-    box = bounds(diffusion)
+def hole_around(body: gdstk.Polygon, holes: list[gdstk.Polygon]) -> int | None:
+    box = bounds(body)
     for index, hole in enumerate(holes):
-        if bounds(hole).grow(SLACK).contains(box) and within(diffusion, hole):
+        if bounds(hole).grow(SLACK).contains(box) and within(body, hole):
             return index
     return None
 
@@ -104,13 +113,22 @@ def ring_around(hole: gdstk.Polygon, taps: list[gdstk.Polygon]) -> int | None:
     return min(candidates, key=lambda index: bounds(taps[index]).width * bounds(taps[index]).height)
 
 
+def device_bodies(cell: gdstk.Cell) -> tuple[list[gdstk.Polygon], str]:
+    """Every device body of the cell, merged by layer and ordered from the bottom left, and what to call them."""
+    found = {layer: merged(cell, layer) for layer in BODIES}
+    kinds = [layer for layer, bodies in found.items() if bodies]
+    noun = BODIES[kinds[0]] if len(kinds) == 1 else "device body"
+    bodies = [body for layer in kinds for body in found[layer]]
+    return sorted(bodies, key=lambda polygon: (bounds(polygon).y0, bounds(polygon).x0)), noun
+
+
 def unringed_devices(cell: gdstk.Cell) -> list[Rect]:
-    """Every device diffusion that does not lie in a hole of a closed tap ring."""
-    diffusions = merged(cell, "diff")
-    if not diffusions:
-        raise RingError(f"{cell.name} has no device diffusion to check")
+    """Every device body that does not lie in a hole of a closed tap ring."""
+    bodies, _ = device_bodies(cell)
+    if not bodies:
+        raise RingError(f"{cell.name} has {NOTHING}")
     holes = tap_holes(cell)
-    return [bounds(diffusion) for diffusion in diffusions if hole_around(diffusion, holes) is None]
+    return [bounds(body) for body in bodies if hole_around(body, holes) is None]
 
 
 def side_strips(ring: Rect, hole: Rect) -> dict[str, Rect]:
@@ -146,34 +164,34 @@ def tied_supplies(cell: gdstk.Cell, mcons: list[gdstk.Polygon]) -> tuple[list[gd
 def check_cell(cell: gdstk.Cell) -> RingReport:
     """Whether the cell's devices, flattened, sit in one closed ring contacted on four sides and tied to a supply."""
     report = RingReport(cell.name)
-    diffusions = sorted(merged(cell, "diff"), key=lambda polygon: (bounds(polygon).y0, bounds(polygon).x0))
-    report.diffusions = len(diffusions)
-    if not diffusions:
-        report.failures.append("no device diffusion to check")
+    bodies, report.noun = device_bodies(cell)
+    report.bodies = len(bodies)
+    if not bodies:
+        report.failures.append(NOTHING)
         return report
 
     # devices in one hole
     taps = merged(cell, "tap")
     holes = holes_of(taps)
-    found = [hole_around(diffusion, holes) for diffusion in diffusions]
-    outside = [diffusion for diffusion, hole in zip(diffusions, found) if hole is None]
+    found = [hole_around(body, holes) for body in bodies]
+    outside = [body for body, hole in zip(bodies, found) if hole is None]
     if outside:
         first = bounds(outside[0])
         verb = "lies" if len(outside) == 1 else "lie"
-        report.failures.append(f"{len(outside)} of {counted(len(diffusions), 'device diffusion')} {verb} in no closed "
+        report.failures.append(f"{len(outside)} of {counted(len(bodies), report.noun)} {verb} in no closed "
                                f"tap ring, the first from {point(first.x0, first.y0)} to {point(first.x1, first.y1)}")
     used = sorted({hole for hole in found if hole is not None})
     if not used:
         return report
     rings = {ring_around(holes[hole], taps) for hole in used}
     if None in rings:
-        report.failures.append("no tap polygon borders the hole around the device diffusions")
+        report.failures.append(f"no tap polygon borders the hole around the {plural(report.noun)}")
         return report
     if len(rings) > 1:
-        report.failures.append(f"the device diffusions are split over {len(rings)} tap rings")
+        report.failures.append(f"the {plural(report.noun)} are split over {len(rings)} tap rings")
         return report
     if len(used) > 1:
-        report.failures.append(f"the device diffusions are split over {len(used)} holes of one tap ring")
+        report.failures.append(f"the {plural(report.noun)} are split over {len(used)} holes of one tap ring")
         return report
     ring, hole = taps[rings.pop()], holes[used[0]]
     report.kind = ring_kind(cell, ring)

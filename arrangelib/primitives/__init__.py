@@ -3,12 +3,14 @@ from __future__ import annotations
 from dataclasses import dataclass
 from typing import Callable
 
-from ..kit import MOS_LIMITS
-from ..params import Choice, Count, Counts, Flag, Length, ParameterError
+from ..kit import MIM_LIMITS, MOS_LIMITS, XHIGH_PO_LEAST, XHIGH_PO_WIDTHS
+from ..params import Choice, Count, Counts, Flag, Length, Listed, ParameterError
+from .caparray import build_caparray, caparray_name, check_groups
 from .diffpair import build_diffpair, diffpair_name
 from .guardring import build_guardring, ring_name
 from .mirror import POLARITIES, build_mirror, mirror_name
 from .placement import PATTERNS
+from .resarray import CONNECTIONS, build_resarray, check_taps, resarray_name
 from .tgate import WIRINGS, build_tgate, check_wiring, tgate_name
 from .tile import KINDS
 
@@ -79,6 +81,22 @@ GENERATORS = {
         "pattern": Choice(PATTERNS),
         "dummies": Count(0, 4, default=1),
     }),
+    "caparray": Generator(build_caparray, caparray_name, sensitive=True, params={
+        "w": Length(MIM_LIMITS["least"], MIM_LIMITS["most"], drawn=True),
+        "l": Length(MIM_LIMITS["least"], MIM_LIMITS["most"], drawn=True),
+        "rows": Count(1, 16),
+        "columns": Count(1, 16),
+        "groups": Counts(1, 256, 1, 16, default=()),
+        "dummies": Flag(default=True),
+    }, combination=check_groups),
+    "resarray": Generator(build_resarray, resarray_name, sensitive=True, params={
+        "width": Listed(XHIGH_PO_WIDTHS),
+        "length": Length(XHIGH_PO_LEAST, 200.0, drawn=True),
+        "units": Count(1, 64),
+        "connection": Choice(CONNECTIONS, default="series"),
+        "taps": Counts(1, 63, 0, 63, default=()),
+        "dummies": Count(0, 4, default=1),
+    }, combination=check_taps),
 }
 
 

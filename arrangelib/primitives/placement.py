@@ -69,3 +69,47 @@ def centroids(rows: list[list[int | None]]) -> dict[int, tuple[Fraction, Fractio
                 entry[1] += y
                 entry[2] += 1
     return {label: (Fraction(sx, n), Fraction(sy, n)) for label, (sx, sy, n) in sorted(sums.items())}
+
+
+def capacitor_grid(rows: int, columns: int, groups: tuple[int, ...]) -> list[list[int]]:
+    """The group of each active unit, bottom row first, so that each group's centroid falls on the centre.
+
+    Units go in pairs that mirror each other through the centre, and the centre site of an odd array takes
+    a unit of an odd group. Pairs are dealt out along a serpentine through the lower half in proportion to
+    each group's count, which for two equal groups gives a checkerboard. When two groups are left with a
+    single unit each, those two units share a pair, the last ones dealt, and their centroids miss the centre.
+    """
+    if rows < 1 or columns < 1:
+        raise ValueError(f"a capacitor array needs at least one row and one column, not {rows} x {columns}")
+    if not groups or any(count < 1 for count in groups):
+        raise ValueError(f"groups must be counts of at least 1 unit, not {list(groups)}")
+    total = rows * columns
+    if sum(groups) != total:
+        raise ValueError(f"groups of {'+'.join(str(count) for count in groups)} units do not fill "
+                         f"{rows} x {columns} = {total} sites")
+    grid: list[list[int | None]] = [[None] * columns for _ in range(rows)]
+    order = [(row, column if row % 2 == 0 else columns - 1 - column)
+             for row in range(rows) for column in range(columns)]
+    lower = order[:total // 2]
+
+    left = list(groups)
+    if total % 2:
+        centre = next(group for group, count in enumerate(left) if count % 2)
+        grid[rows // 2][columns // 2] = centre
+        left[centre] -= 1
+    singles = [group for group, count in enumerate(left) if count % 2]
+    wanted = [count // 2 for count in left]
+    share = sum(wanted)
+
+    # whole pairs dealt in proportion, ties to the lower group
+    dealt = [0] * len(groups)
+    for step, (row, column) in enumerate(lower[:share]):
+        open_groups = [group for group in range(len(groups)) if dealt[group] < wanted[group]]
+        group = max(open_groups, key=lambda g: (Fraction(wanted[g] * (step + 1), share) - dealt[g], -g))
+        dealt[group] += 1
+        grid[row][column] = grid[rows - 1 - row][columns - 1 - column] = group
+
+    # split pairs last
+    for (row, column), first, second in zip(lower[share:], singles[0::2], singles[1::2]):
+        grid[row][column], grid[rows - 1 - row][columns - 1 - column] = first, second
+    return grid

@@ -233,3 +233,71 @@ ratios = [1]
 cascode = true
 gate = true
 dummies = 2
+
+# capacitor arrays: a small one in its dummy ring, a 1:2 ratioed pair of groups, one near the
+# integrating capacitor's 0.5 pF, and a split pair of units with no dummies
+
+[[caparray]]
+w = 5.0
+l = 5.0
+rows = 2
+columns = 2
+
+[[caparray]]
+w = 6.0
+l = 6.0
+rows = 3
+columns = 4
+groups = [4, 8]
+
+[[caparray]]
+w = 6.2
+l = 6.2
+rows = 2
+columns = 3
+
+[[caparray]]
+w = 4.0
+l = 4.0
+rows = 1
+columns = 2
+groups = [1, 1]
+dummies = false
+
+# resistor arrays: a string near R1's 400 kOhm, parallel units, a tapped divider, and every kit width
+
+[[resarray]]
+width = 0.69
+length = 17.1
+units = 8
+
+[[resarray]]
+width = 1.41
+length = 10.0
+units = 4
+connection = "parallel"
+
+[[resarray]]
+width = 0.69
+length = 5.0
+units = 6
+taps = [2, 4]
+
+[[resarray]]
+width = 2.85
+length = 3.0
+units = 2
+dummies = 2
+
+[[resarray]]
+width = 5.73
+length = 2.0
+units = 2
+connection = "parallel"
+dummies = 0
+
+[[resarray]]
+width = 0.35
+length = 4.0
+units = 3
+dummies = 0

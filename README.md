@@ -12,8 +12,10 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | tgate (transmission gate, inverter, NOR2, optional n-well port) | built, seventeen swept cases |
 | mirror (ratioed, optional low-voltage cascode, own guard ring) | built, five swept cases |
 | diffpair (common-centroid ABBA in one row or ABBA over BAAB, own guard ring) | built, five swept cases |
-| ring check of the sensitive primitives | runs on every swept mirror and diff pair |
-| caparray, resarray | not built |
+| caparray (cap_mim_m3_1 units on one met3 bottom plate, one or two top-plate groups, dummy ring, own guard ring) | built, four swept cases |
+| resarray (res_xhigh_po units in series, tapped or in parallel, end dummies, own guard ring) | built, six swept cases |
+| ring check of the sensitive primitives | runs on every swept mirror, diff pair and array |
+| values of the arrays by hand from the model cards, against a tt simulation | runs on every swept array |
 | vfc, sample_hold | not built |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
@@ -25,9 +27,10 @@ After cloning, with the sign-off lock copied in (`make lock`):
 | Command | What it does |
 | --- | --- |
 | `make signoff` | builds every layout and netlist from source, then runs `signoff run signoff/vfc.toml` |
-| `make test` | builds every layout, runs the unit tests and the ring check, then the same sign-off |
+| `make test` | builds every layout, runs the unit tests, the ring check and the values check, then the same sign-off |
 | `make layout` | checks every case of tests/cases/primitives.toml, then builds them into build/gds and build/spice |
 | `make ring` | runs the ring check on every swept cell whose generator carries its own guard ring |
+| `make values` | compares each swept array's capacitance or resistance by hand with a tt ngspice run of its subcircuit |
 | `make lock` | copies the locked specification beside the project's files |
 
 CI runs .ci/run, which installs what these commands use and calls `make test`.
@@ -42,7 +45,8 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 | --- | --- |
 | sky130A under $PDK_ROOT | the only process used |
 | Magic 8.3 | device drawing, and extraction inside signoff |
-| Netgen, KLayout, ngspice 45 | inside signoff |
+| Netgen, KLayout | inside signoff |
+| ngspice 45 | inside signoff, and for the values check |
 | Python 3.11 with gdstk, numpy and pytest | generators and tests |
 | GNU Make | the commands above |
 
