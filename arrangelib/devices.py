@@ -122,7 +122,7 @@ def check_resistor(width: float, l: float) -> None:
     except ParameterError as error:
         raise DeviceError(f"res_xhigh_po length {error}") from None
     if l < XHIGH_PO_LEAST - 1e-9:
-        raise DeviceError(f"res_xhigh_po length {l} um is below the {XHIGH_PO_LEAST:g} um that Magic draws")
+        raise DeviceError(f"res_xhigh_po length {l} um is below the least of {XHIGH_PO_LEAST:g} um")
     try:
         check_drawable(l, "res_xhigh_po length")
     except ValueError as error:

@@ -83,9 +83,12 @@ SKY130_RULES = Rules(
 
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
-# Magic's own bounds for one cap_mim_m3_1 unit, in um, and the shortest xhigh_po body it draws
+# Magic's own bounds for one cap_mim_m3_1 unit, in um
 MIM_LIMITS = {"least": 2.0, "most": 30.0}
-XHIGH_PO_LEAST = 0.5
+
+# Magic draws xhigh_po bodies down to 0.5 um, but a unit of exactly 0.5 um fails its own P+ poly.1a
+# check at every kit width, so the shortest body allowed is one drawn step longer
+XHIGH_PO_LEAST = 0.51
 
 MOS_LIMITS = {
     "nfet_01v8": {"wmin": 0.42, "lmin": 0.15, "well": None},

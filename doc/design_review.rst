@@ -166,6 +166,35 @@ separate ngspice run before the plan was changed. No limit was eased.
 The CI time figures that finding 8 asks for at the first step are recorded in
 the project's closing notes, not here.
 
+The premise of finding 1 did not reproduce at step 3. There, one ngspice 45
+run at tt for each of -40 and 125 C, with the temperature set by ``.temp``, and
+one at 27 C read a 0.69 x 100 um unit of both xhigh_po models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - -40 C
+     - 27 C
+     - 125 C
+   * - sky130_fd_pr__res_xhigh_po_0p69, which the subcircuits and Magic's
+       extraction use
+     - 322.32 kOhm
+     - 290.26 kOhm
+     - 256.02 kOhm
+   * - sky130_fd_pr__res_xhigh_po, the generic model
+     - 350.32 kOhm
+     - 315.46 kOhm
+     - 278.18 kOhm
+
+Both fall by about 1.2e-3/K above 27 C and 1.6e-3/K below it, so the simulated
+resistor carries the kit's coefficient, and the 315.45 kOhm of the finding is
+the generic model at 27 C alone. The fix stands, because the window was chosen
+to serve a resistor with the coefficient as well as one without it. The
+transfer bench at ss_hot and ff_cold therefore already runs the case that the
+resistor-coefficient study was to add. Since the width-specific model reads
+8 % lower than the generic one, R1 is sized with the width-specific model.
+
 Second review
 -------------
 

@@ -74,7 +74,8 @@ that area away from the diffusion until it meets it.
 
 A MIM unit is requested by width and length, each from 2 to 30 um on the
 0.01 um drawn grid, and an xhigh_po unit by one of the kit's five widths and a
-body length of at least 0.5 um on the same grid. The reader of a MIM unit
+body length of at least 0.51 um on the same grid. Magic draws a body of 0.5 um,
+but that unit fails Magic's own P+ poly.1a check at every width. The reader of a MIM unit
 refuses one whose capm shape differs from the request, and the reader of a
 resistor one whose body, the poly resistor mark, differs in width or length.
 Both kinds are cached like transistors.
@@ -461,9 +462,9 @@ and the second group's to a bus at the right, so the two combs interleave on
 one layer. A third group would have to cross one of them, and is refused. Every
 channel next to an active row holds a strap of each group, so that every unit
 sees the same metal about it, and every stub has the same length, 0.735 um,
-which the generator writes to ``build/reports/CELL.json``. No wire runs over a
-unit on met3 or met4 other than its own stub, and a test traces this from the
-GDS for every swept array.
+which the generator writes to ``build/reports/CELL.json``. No met4 wire runs
+over a unit other than its own stub, and a test traces this from the GDS for
+every swept array.
 
 Metal4 keeps 0.4 um from every plate, since a top plate is wide metal under
 met4.5b and a dummy's bottom-plate bar is tied to one under met4.5a. A strap
@@ -500,7 +501,7 @@ its own p-tap ring tied to ``vss``, which is also the bulk of every unit.
      - 0.35, 0.69, 1.41, 2.85 or 5.73 um
      -
    * - ``length``
-     - body length of a unit, 0.5 to 200 um on the 0.01 um drawn grid
+     - body length of a unit, 0.51 to 200 um on the 0.01 um drawn grid
      -
    * - ``units``
      - 1 to 64 active units
@@ -650,6 +651,11 @@ on 2026-12-23.
      - 70.33 kOhm
      - 70.33 kOhm
      - 0.000 %
+   * - ``resarray_w0p35_l0p51_s2_d1``
+     - a to b
+     - 7.004 kOhm
+     - 7.004 kOhm
+     - -0.002 %
 
 The two agree to within 0.003 % on every figure.
 

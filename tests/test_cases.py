@@ -86,7 +86,7 @@ def run_build(tmp_path, capsys, text):
     (CAPS + "dummies = 1\n", "caparray case 1", "dummies", "must be true or false, not 1"),
     (RESISTORS.replace("0.69", "0.7"), "resarray case 1", "width", "must be one of 0.35, 0.69, 1.41, 2.85, 5.73"),
     (RESISTORS.replace("0.69", "'0.69'"), "resarray case 1", "width", "must be a number, not '0.69'"),
-    (RESISTORS.replace("length = 4.0", "length = 0.49"), "resarray case 1", "length", "outside 0.5 to 200 um"),
+    (RESISTORS.replace("length = 4.0", "length = 0.5"), "resarray case 1", "length", "outside 0.51 to 200 um"),
     (RESISTORS.replace("units = 4", "units = 0"), "resarray case 1", "units", "0 is outside 1 to 64"),
     (RESISTORS + "connection = 'ladder'\n", "resarray case 1", "connection", "must be one of series, parallel"),
     (RESISTORS + "taps = [1.5]\n", "resarray case 1", "taps", "entry 1 must be a whole number, not 1.5"),

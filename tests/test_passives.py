@@ -247,7 +247,7 @@ def test_drawn_passive_sizes_must_equal_the_request(device_cache):
     (lambda cache: cache.mim(4.005, 4.0), "cannot be drawn exactly"),
     (lambda cache: cache.mim("4", 4.0), "must be a number"),
     (lambda cache: cache.resistor(0.7, 4.0), "no width 0.7; the kit's widths are 0.35, 0.69, 1.41, 2.85, 5.73 um"),
-    (lambda cache: cache.resistor(0.69, 0.49), "below the 0.5 um that Magic draws"),
+    (lambda cache: cache.resistor(0.69, 0.5), "below the least of 0.51 um"),
     (lambda cache: cache.resistor(0.69, 4.005), "cannot be drawn exactly"),
 ])
 def test_passive_units_out_of_range_are_refused(device_cache, make, message):

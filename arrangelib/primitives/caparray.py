@@ -104,9 +104,8 @@ def build_caparray(devices: DeviceCache, w: float, l: float, rows: int, columns:
     active_rows = sorted({site.row for site in active})
     left = min(site.top.x0 for site in sites)
     right = max(site.bottom.x1 for site in sites)
-    buses = [Rect(snap(left - SPACE - BUS), 0.0, snap(left - SPACE), 0.0),
-             Rect(snap(right + SPACE), 0.0, snap(right + SPACE + BUS), 0.0)]
-    spans = [(buses[0].x0, right), (left, buses[1].x1)]
+    buses = [(snap(left - SPACE - BUS), snap(left - SPACE)), (snap(right + SPACE), snap(right + SPACE + BUS))]
+    spans = [(buses[0][0], right), (left, buses[1][1])]
     straps: dict[tuple[int, int], Rect] = {}
     for group in range(len(groups)):
         for row in active_rows:
@@ -131,7 +130,8 @@ def build_caparray(devices: DeviceCache, w: float, l: float, rows: int, columns:
         routes.add(tops[site.group], stubs[-1], 0)
     for group in range(len(groups)):
         held = [strap for (strap_group, _), strap in straps.items() if strap_group == group]
-        bus = Rect(buses[group].x0, min(strap.y0 for strap in held), buses[group].x1, max(strap.y1 for strap in held))
+        x0, x1 = buses[group]
+        bus = Rect(x0, min(strap.y0 for strap in held), x1, max(strap.y1 for strap in held))
         layout.label(tops[group], "met4", layout.rect("met4", bus))
         routes.add(tops[group], round(bus.height, 6), 0)
 

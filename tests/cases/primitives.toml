@@ -301,3 +301,10 @@ width = 0.35
 length = 4.0
 units = 3
 dummies = 0
+
+# the shortest body allowed, one drawn step above the 0.5 um unit that fails Magic's P+ poly.1a
+
+[[resarray]]
+width = 0.35
+length = 0.51
+units = 2

@@ -13,7 +13,7 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | mirror (ratioed, optional low-voltage cascode, own guard ring) | built, five swept cases |
 | diffpair (common-centroid ABBA in one row or ABBA over BAAB, own guard ring) | built, five swept cases |
 | caparray (cap_mim_m3_1 units on one met3 bottom plate, one or two top-plate groups, dummy ring, own guard ring) | built, four swept cases |
-| resarray (res_xhigh_po units in series, tapped or in parallel, end dummies, own guard ring) | built, six swept cases |
+| resarray (res_xhigh_po units in series, tapped or in parallel, end dummies, own guard ring) | built, seven swept cases |
 | ring check of the sensitive primitives | runs on every swept mirror, diff pair and array |
 | values of the arrays by hand from the model cards, against a tt simulation | runs on every swept array |
 | vfc, sample_hold | not built |
