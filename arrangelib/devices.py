@@ -296,9 +296,7 @@ def read_mos(name: str, kind: str, params: dict, gds: Path) -> Device:
     well = MOS_LIMITS[kind]["well"]
     if well:
         ports += [Port("well", well, Rect.bounding(layer_rects(cell, well)))]
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    ports = {port.name: port for port in ports}
-    return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), ports, cell)
+    return _device(name, kind, params, gds, digest, cell, ports)
 
 
 def _read_cell(name: str, gds: Path) -> tuple[str, gdstk.Cell]:
@@ -307,6 +305,12 @@ def _read_cell(name: str, gds: Path) -> tuple[str, gdstk.Cell]:
     if name not in cells:
         raise DeviceError(f"{gds.name} holds no cell {name}")
     return digest, cells[name]
+
+
+def _device(name: str, kind: str, params: dict, gds: Path, digest: str, cell: gdstk.Cell,
+            ports: list[Port]) -> Device:
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), {port.name: port for port in ports}, cell)
 
 
 def _one(name: str, found: list[Rect], what: str) -> Rect:
@@ -326,10 +330,8 @@ def read_mim(name: str, kind: str, params: dict, gds: Path) -> Device:
     over = [rect for rect in layer_rects(cell, "met4") if capacitor.contains(rect)]
     beside = [rect for rect in layer_rects(cell, "met4") if rect.x0 > capacitor.x1]
     top, bottom = _one(name, over, "met4 top plate"), _one(name, beside, "met4 bar on the bottom plate")
-    ports = {port.name: port for port in (Port("top", "met4", top), Port("bottom", "met4", bottom),
-                                          Port("plate", "met3", plate))}
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), ports, cell)
+    ports = [Port("top", "met4", top), Port("bottom", "met4", bottom), Port("plate", "met3", plate)]
+    return _device(name, kind, params, gds, digest, cell, ports)
 
 
 def read_resistor(name: str, kind: str, params: dict, gds: Path) -> Device:
@@ -344,6 +346,4 @@ def read_resistor(name: str, kind: str, params: dict, gds: Path) -> Device:
     bottom = _one(name, [rect for rect in heads if rect.y1 <= body.y0 + 0.1], "met1 head below the body")
     if len(heads) != 2:
         raise DeviceError(f"{name}: expected two met1 heads, found {len(heads)}")
-    ports = {port.name: port for port in (Port("top", "met1", top), Port("bottom", "met1", bottom))}
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), ports, cell)
+    return _device(name, kind, params, gds, digest, cell, [Port("top", "met1", top), Port("bottom", "met1", bottom)])
