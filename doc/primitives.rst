@@ -476,6 +476,18 @@ its plates are ``bot``, and it appears in the subcircuit as a unit from
 ``bot`` to ``bot``. Other met3 must stay 1.34 um from any capacitor of the
 array (capm.11), which a block placing the array has to keep.
 
+Extraction adds capacitance that the subcircuit does not hold. In signoff's
+extraction in the ``.ci/run`` of commit 5761886 (``build/signoff/vfc/netlists``),
+``caparray_w6p2_l6p2_2x3_dummies`` has 46.0 fF from top to bot beside its
+485.7 fF of MIM units, 30.7 fF from bot to vss and 0.66 fF from top to vss.
+By the area and fringe coefficients of Magic's extraction rules for met4 over
+met3, about 27 fF of the first is each top plate's met4 counted against the
+met3 sheet through the capacitor, where the capm plate lies between them, and
+the rest is the straps, stubs and bus over the sheet. The extracted figure is
+the one that the VFC's benches see, so the sizing of the integrating
+capacitor counts it. The top plate is the port with the least capacitance to
+the substrate.
+
 A cell is named ``caparray_wW_lL_ROWSxCOLUMNS``, with ``_gCOUNTS`` for two
 groups, the counts joined by ``x``, and ``_dummies`` for the dummy ring. The
 subcircuit lists every site as its own instance, row by row from the bottom

@@ -17,6 +17,9 @@ BUS = 0.6
 STUB = 0.8
 TIE = 0.8
 
+# capm.2a
+CAPACITOR_SPACE = 0.84
+
 # columns stand this far apart on met3, which leaves each bottom-plate bar 0.8 um from the next top plate
 COLUMN_GAP = 0.4
 
@@ -73,7 +76,7 @@ def build_caparray(devices: DeviceCache, w: float, l: float, rows: int, columns:
     name = caparray_name(w, l, rows, columns, groups, dummies)
     unit = devices.mim(w, l)
     capacitor = device_shape(unit, "capm")
-    top, bar, plate = (unit.ports[port].rect for port in ("top", "bottom", "plate"))
+    bar, plate = unit.ports["bottom"].rect, unit.ports["plate"].rect
     layout = Layout(name, devices.kit.rules)
     routes = Routes()
     tops = top_ports(len(groups))
@@ -81,7 +84,7 @@ def build_caparray(devices: DeviceCache, w: float, l: float, rows: int, columns:
     # A strap stands clear of the bottom-plate bars, which reach past the capacitor into the channel.
     # Every channel holds a strap for each group, so that every unit sees the same metal about it.
     margin = round(max(bar.y1 - capacitor.y1, capacitor.y0 - bar.y0, 0.0) + SPACE, 6)
-    channel = snap_out(max(2 * margin + len(groups) * STRAP + (len(groups) - 1) * SPACE, 0.84), True)
+    channel = snap_out(max(2 * margin + len(groups) * STRAP + (len(groups) - 1) * SPACE, CAPACITOR_SPACE), True)
     pitch_x = snap_out(plate.width + COLUMN_GAP, True)
     pitch_y = snap_out(capacitor.height + channel, True)
 
