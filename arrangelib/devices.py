@@ -313,6 +313,12 @@ def _device(name: str, kind: str, params: dict, gds: Path, digest: str, cell: gd
     return Device(name, kind, dict(params), gds, digest, Rect(x0, y0, x1, y1), {port.name: port for port in ports}, cell)
 
 
+def _check_drawn(name: str, shape: Rect, params: dict, what: str) -> None:
+    if abs(shape.width - params["w"]) > 1e-6 or abs(shape.height - params["l"]) > 1e-6:
+        raise DeviceError(f"{name}: drawn {what} {shape.width:g} x {shape.height:g} um differs from the "
+                          f"{params['w']:g} x {params['l']:g} um asked")
+
+
 def _one(name: str, found: list[Rect], what: str) -> Rect:
     if len(found) != 1:
         raise DeviceError(f"{name}: expected one {what}, found {len(found)}")
@@ -323,9 +329,7 @@ def read_mim(name: str, kind: str, params: dict, gds: Path) -> Device:
     """Find the two plates of a drawn MIM unit: met4 over the capacitor, and the met4 bar beside it on the bottom plate."""
     digest, cell = _read_cell(name, gds)
     capacitor = _one(name, layer_rects(cell, "capm"), "capm shape")
-    if abs(capacitor.width - params["w"]) > 1e-6 or abs(capacitor.height - params["l"]) > 1e-6:
-        raise DeviceError(f"{name}: drawn {capacitor.width:g} x {capacitor.height:g} um differs from the "
-                          f"{params['w']:g} x {params['l']:g} um asked")
+    _check_drawn(name, capacitor, params, "capacitor")
     plate = _one(name, layer_rects(cell, "met3"), "met3 plate")
     over = [rect for rect in layer_rects(cell, "met4") if capacitor.contains(rect)]
     beside = [rect for rect in layer_rects(cell, "met4") if rect.x0 > capacitor.x1]
@@ -338,9 +342,7 @@ def read_resistor(name: str, kind: str, params: dict, gds: Path) -> Device:
     """Find the body and the two met1 heads of a drawn xhigh_po unit, and refuse one not drawn at the size asked."""
     digest, cell = _read_cell(name, gds)
     body = _one(name, layer_rects(cell, "polyres"), "resistor body")
-    if abs(body.width - params["w"]) > 1e-6 or abs(body.height - params["l"]) > 1e-6:
-        raise DeviceError(f"{name}: drawn body {body.width:g} x {body.height:g} um differs from the "
-                          f"{params['w']:g} x {params['l']:g} um asked")
+    _check_drawn(name, body, params, "body")
     heads = layer_rects(cell, "met1")
     top = _one(name, [rect for rect in heads if rect.y0 >= body.y1 - 0.1], "met1 head above the body")
     bottom = _one(name, [rect for rect in heads if rect.y1 <= body.y0 + 0.1], "met1 head below the body")

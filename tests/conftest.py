@@ -12,6 +12,11 @@ CASES = ROOT / "tests" / "cases" / "primitives.toml"
 BUILD = ROOT / "build"
 
 
+def swept_cases(generator: str) -> list[dict]:
+    """The parameters of every swept case of one generator."""
+    return [params for name, params in read_cases(CASES) if name == generator]
+
+
 def files_under(folder: Path) -> list[Path]:
     return [path for path in folder.rglob("*") if path.is_file()] if folder.exists() else []
 

@@ -4,21 +4,16 @@ import re
 import gdstk
 import pytest
 
-from arrangelib.build import read_cases
 from arrangelib.kit import LABELS, LAYERS
 from arrangelib.primitives import GENERATORS
 from arrangelib.primitives.diffpair import build_diffpair
 from arrangelib.primitives.mirror import build_mirror
 from arrangelib.primitives.placement import diffpair_rows, mirror_row
 from arrangelib.primitives.rows import FIRST, PITCH, TRACK
-from conftest import CASES
+from conftest import swept_cases
 
 METALS = ("met1", "met2", "met3")
 CUTS = {"via1": ("met1", "met2"), "via2": ("met2", "met3")}
-
-
-def swept_cases(generator):
-    return [params for name, params in read_cases(CASES) if name == generator]
 
 
 def devices_of(text):

@@ -4,7 +4,6 @@ import re
 import gdstk
 import pytest
 
-from arrangelib.build import read_cases
 from arrangelib.devices import DeviceError, read_mim, read_resistor
 from arrangelib.geometry import Rect
 from arrangelib.kit import LABELS, LAYERS
@@ -12,11 +11,7 @@ from arrangelib.primitives import GENERATORS
 from arrangelib.primitives.caparray import build_caparray, top_ports
 from arrangelib.primitives.placement import capacitor_grid
 from arrangelib.primitives.resarray import build_resarray, node_names
-from conftest import CASES
-
-
-def swept_cases(generator):
-    return [params for name, params in read_cases(CASES) if name == generator]
+from conftest import swept_cases
 
 
 def cell_name(generator, params):
@@ -68,13 +63,18 @@ def subcircuit_lines(out, cell, prefix):
             if line.startswith(prefix)]
 
 
-@pytest.mark.parametrize("params", swept_cases("caparray"), ids=lambda params: cell_name("caparray", params))
-def test_each_top_plate_reaches_its_own_port_and_each_dummy_the_bottom(swept, device_cache, params):
+def swept_array(swept, device_cache, params):
+    """A swept capacitor array's name, top cell, flat copy, placed units and subcircuit lines, in one order."""
     out, _ = swept
     cell = cell_name("caparray", params)
     top, flattened = flat(out / "gds" / f"{cell}.gds")
     units = placed_ports(top, device_cache.mim(params["w"], params["l"]))
-    lines = subcircuit_lines(out, cell, "XC")
+    return cell, top, flattened, units, subcircuit_lines(out, cell, "XC")
+
+
+@pytest.mark.parametrize("params", swept_cases("caparray"), ids=lambda params: cell_name("caparray", params))
+def test_each_top_plate_reaches_its_own_port_and_each_dummy_the_bottom(swept, device_cache, params):
+    cell, top, flattened, units, lines = swept_array(swept, device_cache, params)
     assert len(lines) == len(units)
     assert all(line[3:] == ["sky130_fd_pr__cap_mim_m3_1", f"W={params['w']:.4g}", f"L={params['l']:.4g}"]
                for line in lines)
@@ -119,10 +119,7 @@ def test_no_wire_of_the_array_crosses_another_unit(swept, device_cache, params):
 @pytest.mark.parametrize("params", swept_cases("caparray"), ids=lambda params: cell_name("caparray", params))
 def test_each_group_is_centred_and_reached_by_equal_stubs(swept, device_cache, params):
     out, _ = swept
-    cell = cell_name("caparray", params)
-    top, _ = flat(out / "gds" / f"{cell}.gds")
-    units = placed_ports(top, device_cache.mim(params["w"], params["l"]))
-    lines = subcircuit_lines(out, cell, "XC")
+    cell, top, _, units, lines = swept_array(swept, device_cache, params)
     groups = params["groups"] or (params["rows"] * params["columns"],)
     active = [(line[1], unit["top"]) for line, unit in zip(lines, units) if line[1] != "bot"]
     centre = (sum(plate.cx for _, plate in active) / len(active), sum(plate.cy for _, plate in active) / len(active))
@@ -232,7 +229,7 @@ def test_taps_that_do_not_exist_are_refused(device_cache, taps, connection, mess
 def test_drawn_passive_sizes_must_equal_the_request(device_cache):
     unit = device_cache.mim(4.0, 5.0)
     for key, asked in (("w", 4.01), ("w", 3.99), ("l", 5.01), ("l", 4.99)):
-        with pytest.raises(DeviceError, match="differs from the"):
+        with pytest.raises(DeviceError, match="drawn capacitor .* differs from the"):
             read_mim(unit.name, unit.kind, {**unit.params, key: asked}, unit.gds)
     resistor = device_cache.resistor(0.69, 2.0)
     for key, asked in (("w", 0.7), ("l", 2.01), ("l", 1.99)):
