@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -108,6 +109,30 @@ class Kit:
     @property
     def rules(self) -> Rules:
         return SKY130_RULES
+
+    @property
+    def spice_library(self) -> Path:
+        return self.root / self.name / COMBINED_LIBRARY
+
+
+# Every deck loads the combined library, as signoff does. The older ngspice library reads the
+# width-specific xhigh_po models about 8 % lower and keeps a temperature coefficient that the
+# combined one drops, so no figure from it or from the reference cards carries over.
+COMBINED_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+OTHER_MODELS = ("libs.tech/ngspice", "libs.ref/")
+
+
+def check_deck(text: str) -> None:
+    """Refuse an ngspice deck that loads models from anywhere but the kit's combined library."""
+    for other in OTHER_MODELS:
+        if other in text:
+            raise KitError(f"the deck names {other}; every deck loads {COMBINED_LIBRARY} alone")
+    libraries = re.findall(r"^\s*\.lib\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not libraries:
+        raise KitError(f"the deck loads no model library; every deck loads {COMBINED_LIBRARY}")
+    for library in libraries:
+        if not library.strip("\"'").endswith(COMBINED_LIBRARY):
+            raise KitError(f"the deck loads {library}; every deck loads {COMBINED_LIBRARY} alone")
 
 
 def find_kit(name: str | None = None) -> Kit:
