@@ -105,6 +105,7 @@ def main(argv: list[str] | None = None) -> int:
                     print(GENERATORS[generator].cell_name(**params))
             return 0
         devices = DeviceCache(arguments.out / "devices", find_kit(arguments.kit))
+        devices.remove_leftovers()
     except Exception as error:
         print(f"error: {one_line(error)}", file=sys.stderr)
         return 1
@@ -123,6 +124,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         for layout, circuit in built:
             print(write_cell(arguments.out, layout, circuit))
+            for note in layout.notes:
+                print(f"note: {layout.name}: {note}", file=sys.stderr)
     except Exception as error:
         print(f"error: {one_line(error)}", file=sys.stderr)
         return 1

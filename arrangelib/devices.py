@@ -150,6 +150,16 @@ class DeviceCache:
         self.kit = kit or find_kit()
         self.loaded: dict[str, Device] = {}
 
+    def remove_leftovers(self) -> list[Path]:
+        """Remove the hidden work folders that draws cut short left behind, which no later draw reuses."""
+        removed = []
+        if self.folder.is_dir():
+            for path in sorted(self.folder.glob(".*")):
+                if path.is_dir() and not path.is_symlink():
+                    shutil.rmtree(path)
+                    removed.append(path)
+        return removed
+
     def mos(self, kind: str, w: float, l: float, nf: int = 1, top: bool = True, bottom: bool = True) -> Device:
         check_mos(kind, w, l, nf)
         if not (top or bottom):

@@ -130,6 +130,7 @@ class Layout:
         self.ports: dict[str, Port] = {}
         self.labelled: set[str] = set()
         self.report: dict | None = None
+        self.notes: list[str] = []
 
     @property
     def name(self) -> str:

@@ -2,11 +2,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .kit import XHIGH_PO_WIDTHS
+from .kit import GRID, XHIGH_PO_WIDTHS, on_grid
 
 
 def value(number: float) -> str:
-    return f"{number:.4g}"
+    """A size in um with every digit it was drawn with, which on the 0.005 um grid is at most three decimals."""
+    if not on_grid(number):
+        raise ValueError(f"size {number!r} um is not on the {GRID} um grid, so it cannot be stated as drawn")
+    return f"{round(number / GRID) * GRID:.3f}".rstrip("0").rstrip(".")
 
 
 @dataclass

@@ -10,6 +10,7 @@ from arrangelib.primitives.diffpair import build_diffpair
 from arrangelib.primitives.mirror import build_mirror
 from arrangelib.primitives.placement import diffpair_rows, mirror_row
 from arrangelib.primitives.rows import FIRST, PITCH, TRACK
+from arrangelib.spice import value
 from conftest import swept_cases
 
 METALS = ("met1", "met2", "met3")
@@ -101,7 +102,7 @@ def test_mirror_subcircuit_repeats_every_unit(swept, params):
     rows = 2 if params["cascode"] else 1
     assert len(devices) == rows * len(labels)
     assert devices.count((rail,) * 4) == rows * 2 * params["dummies"]
-    assert all(re.search(rf"L={params['l']:.4g} W={params['w']:.4g}$", line)
+    assert all(re.search(rf"L={value(params['l'])} W={value(params['w'])}$", line)
                for line in text.splitlines() if line.startswith("XM"))
 
     # mirror devices on the common gate, cascodes on vcas, each cascode over its own mirror device

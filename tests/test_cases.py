@@ -187,3 +187,24 @@ def test_built_views_take_the_usual_file_mode(tmp_path, capsys):
     os.umask(umask)
     for view in ("gds/guardring_ptap_3x3.gds", "spice/guardring_ptap_3x3.spice"):
         assert stat.S_IMODE((tmp_path / "build" / view).stat().st_mode) == 0o666 & ~umask
+
+
+def test_a_build_removes_the_work_folders_of_cut_draws(tmp_path, capsys):
+    devices = tmp_path / "build" / "devices"
+    leftover = devices / ".nfet_01v8_w1_l0p5_nf1_b.k3v9x2"
+    leftover.mkdir(parents=True)
+    (leftover / "draw.tcl").write_text("")
+    kept = [devices / "nfet_01v8_w1_l0p5_nf1_b.gds", devices / ".keep"]
+    for path in kept:
+        path.write_text("")
+    assert build.main([cases_file(tmp_path, RING), "--out", str(tmp_path / "build")]) == 0
+    assert not leftover.exists() and all(path.exists() for path in kept)
+
+
+def test_a_split_capacitor_array_is_noted_in_one_line(tmp_path, capsys):
+    text = "[[caparray]]\nw = 4.0\nl = 4.0\nrows = 1\ncolumns = 2\ngroups = [1, 1]\ndummies = false\n" + CAPS
+    assert build.main([cases_file(tmp_path, text), "--out", str(tmp_path / "build")]) == 0
+    captured = capsys.readouterr()
+    notes = captured.err.splitlines()
+    assert len(notes) == 1 and notes[0].startswith("note: caparray_w4_l4_1x2_g1x1: the groups cannot share the centre")
+    assert captured.out.split() == ["caparray_w4_l4_1x2_g1x1", "caparray_w4_l4_2x2_dummies"]

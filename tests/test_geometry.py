@@ -154,6 +154,29 @@ def test_subcircuit_instances_take_the_child_port_order():
     assert text.index(".ends child_case") < text.index(".subckt parent_case in out vss")
 
 
+@pytest.mark.parametrize("size, written", [
+    (166.53, "166.53"), (100.01, "100.01"), (199.99, "199.99"), (1234.565, "1234.565"), (0.005, "0.005"),
+    (12.0, "12"), (100.0, "100"), (0.15, "0.15"),
+])
+def test_subcircuit_sizes_keep_every_drawn_digit(size, written):
+    circuit = Subcircuit("size_case", ["a", "b", "vss"])
+    circuit.resistor(0.69, "a", "b", "vss", size)
+    circuit.mim("a", "b", size, size)
+    circuit.mos("nfet_01v8", "a", "b", "vss", "vss", size, size)
+    assert circuit.lines == [
+        f"XR1 a b vss sky130_fd_pr__res_xhigh_po_0p69 L={written}",
+        f"XC1 a b sky130_fd_pr__cap_mim_m3_1 W={written} L={written}",
+        f"XMN1 a b vss vss sky130_fd_pr__nfet_01v8 L={written} W={written}",
+    ]
+
+
+@pytest.mark.parametrize("size", [166.531, 0.0049, 100.0025])
+def test_subcircuit_refuses_a_size_off_the_grid(size):
+    circuit = Subcircuit("size_case", ["a", "b", "vss"])
+    with pytest.raises(ValueError, match="not on the 0.005 um grid"):
+        circuit.resistor(0.69, "a", "b", "vss", size)
+
+
 @pytest.mark.parametrize("nets, message", [
     ({"d": "a", "g": "b"}, r"leaves \['s'\] unconnected"),
     ({"d": "a", "g": "b", "s": "c", "x": "d"}, r"unknown ports \['x'\]"),

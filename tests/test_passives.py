@@ -10,7 +10,8 @@ from arrangelib.kit import LABELS, LAYERS
 from arrangelib.primitives import GENERATORS
 from arrangelib.primitives.caparray import build_caparray, top_ports
 from arrangelib.primitives.placement import capacitor_grid
-from arrangelib.primitives.resarray import build_resarray, node_names
+from arrangelib.primitives.resarray import build_resarray, check_taps, node_names
+from arrangelib.spice import value
 from conftest import swept_cases
 
 
@@ -76,7 +77,7 @@ def swept_array(swept, device_cache, params):
 def test_each_top_plate_reaches_its_own_port_and_each_dummy_the_bottom(swept, device_cache, params):
     cell, top, flattened, units, lines = swept_array(swept, device_cache, params)
     assert len(lines) == len(units)
-    assert all(line[3:] == ["sky130_fd_pr__cap_mim_m3_1", f"W={params['w']:.4g}", f"L={params['l']:.4g}"]
+    assert all(line[3:] == ["sky130_fd_pr__cap_mim_m3_1", f"W={value(params['w'])}", f"L={value(params['l'])}"]
                for line in lines)
 
     metal4 = merged(flattened, "met4")
@@ -143,6 +144,31 @@ def test_a_split_pair_misses_the_centre_and_says_so(device_cache):
     assert capacitor_grid(1, 2, (1, 1)) == [[0, 1]]
     assert layout.report["units"] == {"top1": 1, "top2": 1}
 
+    # each unit lies half the drawn pitch from the centre
+    left, right = sorted(box(polygon).cx for polygon in merged(layout.cell.copy("flat").flatten(), "capm"))
+    half = round((right - left) / 2, 3)
+    assert half > 2.0
+    assert layout.report["centroid_miss_um"] == {"top1": [-half, 0.0], "top2": [half, 0.0]}
+    assert layout.notes == [f"the groups cannot share the centre; their centroids miss it, "
+                            f"top1 by ({-half:g}, 0) um and top2 by ({half:g}, 0) um"]
+
+
+def test_unequal_split_groups_miss_in_either_order(device_cache):
+    first, _ = build_caparray(device_cache, 4.0, 4.0, 2, 2, (1, 3), False)
+    second, _ = build_caparray(device_cache, 4.0, 4.0, 2, 2, (3, 1), False)
+    for layout, single, triple in ((first, "top1", "top2"), (second, "top2", "top1")):
+        one, three = layout.report["centroid_miss_um"][single], layout.report["centroid_miss_um"][triple]
+        assert one[0] != 0 and one[1] != 0
+        assert [abs(a) for a in one] == [abs(a) for a in first.report["centroid_miss_um"]["top1"]]
+        assert [1 * a + 3 * b for a, b in zip(one, three)] == pytest.approx([0.0, 0.0], abs=2e-3)
+        assert len(layout.notes) == 1
+
+
+def test_a_centred_array_says_nothing(device_cache):
+    layout, _ = build_caparray(device_cache, 4.0, 4.0, 2, 2, (2, 2), False)
+    assert layout.notes == []
+    assert layout.report["centroid_miss_um"] == {"top1": [0.0, 0.0], "top2": [0.0, 0.0]}
+
 
 @pytest.mark.parametrize("groups, message", [
     ((2, 1, 1), "3 groups cannot all be joined on met4 without crossing"),
@@ -202,7 +228,7 @@ def test_resistor_subcircuit_follows_the_string(swept, params):
     cell = cell_name("resarray", params)
     lines = subcircuit_lines(out, cell, "XR")
     model = f"sky130_fd_pr__res_xhigh_po_{params['width']:.2f}".replace(".", "p")
-    assert all(line[4:] == [model, f"L={params['length']:.4g}"] and line[3] == "vss" for line in lines)
+    assert all(line[4:] == [model, f"L={value(params['length'])}"] and line[3] == "vss" for line in lines)
     dummies = params["dummies"]
     ends = lines[:dummies] + lines[len(lines) - dummies:]
     assert all(line[1:3] == ["vss", "vss"] for line in ends)
@@ -212,6 +238,14 @@ def test_resistor_subcircuit_follows_the_string(swept, params):
     else:
         nodes = node_names(params["units"], params["taps"])
         assert active == [[low, high] for low, high in zip(nodes, nodes[1:])]
+
+
+@pytest.mark.parametrize("length", [100.01, 166.53, 199.99])
+def test_long_resistor_bodies_are_stated_as_drawn(device_cache, length):
+    layout, circuit = build_resarray(device_cache, 0.69, length, 2, "series", (), 0)
+    stated = [line.split()[-1] for line in circuit.lines]
+    assert stated == [f"L={length:.2f}"] * 2
+    assert device_cache.resistor(0.69, length).params["l"] == length
 
 
 @pytest.mark.parametrize("taps, connection, message", [
@@ -224,6 +258,16 @@ def test_resistor_subcircuit_follows_the_string(swept, params):
 def test_taps_that_do_not_exist_are_refused(device_cache, taps, connection, message):
     with pytest.raises(ValueError, match=message):
         build_resarray(device_cache, 0.69, 2.0, 4, connection, taps)
+
+
+@pytest.mark.parametrize("units, taps, message", [
+    (1, (1,), "a string of one unit has no boundary to tap, not [1]"),
+    (2, (2,), "a string of 2 units has one boundary, 1, not [2]"),
+    (3, (3,), "a string of 3 units has boundaries 1 to 2, not [3]"),
+])
+def test_short_strings_name_their_boundaries(units, taps, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        check_taps(units, "series", taps)
 
 
 def test_drawn_passive_sizes_must_equal_the_request(device_cache):

@@ -155,10 +155,29 @@ def build_caparray(devices: DeviceCache, w: float, l: float, rows: int, columns:
         circuit.mim("bot" if site.group is None else tops[site.group], "bot", w, l)
     if any(stub != stubs[0] for stub in stubs):
         raise DeviceError(f"{name}: units reach their straps by unequal stubs {sorted(set(stubs))}")
+    misses = centroid_misses(active, tops)
+    if any(dx or dy for dx, dy in misses.values()):
+        said = " and ".join(f"{port} by ({dx:g}, {dy:g}) um" for port, (dx, dy) in misses.items())
+        layout.notes.append(f"the groups cannot share the centre; their centroids miss it, {said}")
     layout.report = {"routes": routes.report(), "stub_um": stubs[0] if stubs else 0.0,
                      "units": {tops[group]: count for group, count in enumerate(groups)},
-                     "dummies": sum(site.group is None for site in sites)}
+                     "dummies": sum(site.group is None for site in sites),
+                     "centroid_miss_um": {port: list(miss) for port, miss in misses.items()}}
     return layout, circuit
+
+
+def centroid_misses(active: list[Site], tops: list[str]) -> dict[str, tuple[float, float]]:
+    """How far each group's drawn centroid lies from the centre of all active units, in um."""
+    def centre(sites: list[Site]) -> tuple[float, float]:
+        return (sum(site.capacitor.cx for site in sites) / len(sites),
+                sum(site.capacitor.cy for site in sites) / len(sites))
+
+    x, y = centre(active)
+    misses = {}
+    for group, port in enumerate(tops):
+        gx, gy = centre([site for site in active if site.group == group])
+        misses[port] = (round(gx - x, 3) + 0.0, round(gy - y, 3) + 0.0)
+    return misses
 
 
 def row_capacitor(sites: list[Site], row: int) -> Rect:

@@ -27,6 +27,10 @@ def check_taps(units: int, connection: str, taps: tuple[int, ...], **_) -> None:
     if list(taps) != sorted(set(taps)):
         raise ValueError(f"taps: {list(taps)} must be in rising order, each named once")
     if taps[0] < 1 or taps[-1] > units - 1:
+        if units == 1:
+            raise ValueError(f"taps: a string of one unit has no boundary to tap, not {list(taps)}")
+        if units == 2:
+            raise ValueError(f"taps: a string of 2 units has one boundary, 1, not {list(taps)}")
         raise ValueError(f"taps: a string of {units} units has boundaries 1 to {units - 1}, not {list(taps)}")
 
 

@@ -308,3 +308,10 @@ dummies = 0
 width = 0.35
 length = 0.51
 units = 2
+
+# a body past 100 um with two decimals, which a subcircuit once rounded to four figures
+
+[[resarray]]
+width = 0.69
+length = 166.53
+units = 2
