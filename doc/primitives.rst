@@ -309,6 +309,15 @@ shares the input's centroid when at most one count is odd. The 1/M mirror
 with ratios ``[2, 1]`` and one dummy is placed as dummy, input, output, input,
 dummy.
 
+Tests also read the placement back from every swept mirror's GDS, without
+calling ``mirror_row``. Each unit's row and slot come from its diffusion. Its
+branch is the drain track that its output reaches, traced through the metal
+from its terminals and through its cascode when there is one. A dummy is a
+unit whose every terminal reaches only the rail. The tests require the dummies
+at both ends of every row and nowhere else, each branch's count, the centroids
+above in um, and each cascode at the same x as its own mirror device and
+joined to it.
+
 A cell is named ``mirror_POLARITY_rCOUNTS_wW_lL_dDUMMIES``, the counts joined by
 ``x``, with ``_cascode`` and ``_gate`` added for those options. The subcircuit
 lists every unit and dummy as its own instance, row by row from the left.
@@ -364,6 +373,10 @@ side has half its units in each half of every group of four. The
 B B A and the upper one its complement. Both patterns give the two sides one
 centroid for every even unit count, which ``diffpair_rows`` in the same module
 returns and a test checks with and without dummies.
+Other tests read each swept pair's GDS instead, take each unit's side from the
+input and output that its gate and drain reach, and require the dummies at the
+row ends, ``units`` units a side, every row to read as the pattern is named,
+and one centroid in um for both sides.
 
 The wiring gives each side the same length of wire and the same number of
 cuts on its gate and on its drain. In one row the gates come down to two
