@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PTAP = "guardring_ptap_4x6"
 NTAP = "guardring_ntap_5x4"
 TGATE = "tgate_inverter_n1_p2_l0p15"
+CORNERS = ("bottom left", "bottom right", "top left", "top right")
 
 
 def top_cell(path):
@@ -46,20 +47,28 @@ def on_layer(cell, layer):
     return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
 
 
-def without_tap(cell, box):
-    """A flat copy of the cell with the tap layer cut away inside box."""
+def without(cell, layer, box):
+    """A flat copy of the cell with one layer cut away inside box."""
     flat = cell.copy(f"{cell.name}_cut").flatten()
-    layer, datatype = LAYERS["tap"]
-    taps = on_layer(flat, "tap")
-    flat.remove(*taps)
+    number, datatype = LAYERS[layer]
+    shapes = on_layer(flat, layer)
+    flat.remove(*shapes)
     cut = gdstk.rectangle(*box)
-    flat.add(*gdstk.boolean(taps, cut, "not", layer=layer, datatype=datatype))
+    flat.add(*gdstk.boolean(shapes, cut, "not", layer=number, datatype=datatype))
     return flat
 
 
 def ring_hole(cell):
     outer = Rect.bounding(bounds(polygon) for polygon in on_layer(cell, "tap"))
     return outer.grow(-BAND)
+
+
+def corner_box(cell, corner, size):
+    """A square of the given size inside one outer corner of the ring, reaching out past the ring."""
+    outer = ring_hole(cell).grow(BAND)
+    x0, x1 = (outer.x0 - 1, outer.x0 + size) if corner.endswith("left") else (outer.x1 - size, outer.x1 + 1)
+    y0, y1 = (outer.y0 - 1, outer.y0 + size) if corner.startswith("bottom") else (outer.y1 - size, outer.y1 + 1)
+    return (x0, y0), (x1, y1)
 
 
 def beside(hole, side):
@@ -128,7 +137,7 @@ def test_every_swept_device_lies_in_a_closed_ring(swept):
 def test_gap_in_one_of_two_rings_is_found(swept):
     cell = swept_cell(swept, TGATE)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    opened = without_tap(cell, ((x1 - 1.0, y1 - 3.0), (x1 + 1, y1 - 2.8)))
+    opened = without(cell, "tap", ((x1 - 1.0, y1 - 3.0), (x1 + 1, y1 - 2.8)))
     missing = unringed_devices(opened)
     assert len(missing) == 1 and missing[0].y0 > (y0 + y1) / 2
 
@@ -162,10 +171,56 @@ def test_every_swept_sensitive_cell_passes(swept, capsys):
 def test_ring_opened_by_one_gap_fails(swept, tmp_path, capsys):
     cell = flat_copy(swept, PTAP, "mirror_ringtest")
     hole = ring_hole(cell)
-    opened = without_tap(cell, ((hole.cx - 0.1, hole.y0 - 1.0), (hole.cx + 0.1, hole.y0 + 0.1)))
+    opened = without(cell, "tap", ((hole.cx - 0.1, hole.y0 - 1.0), (hole.cx + 0.1, hole.y0 + 0.1)))
     opened.name = "mirror_ringtest"
     line = single_failure(capsys, write(tmp_path, opened))
     assert line.startswith("ring: FAIL mirror_ringtest: 1 of 1 device diffusion lies in no closed tap ring, the first ")
+
+
+@pytest.mark.parametrize("size", [0.41, 0.415])
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("source", [PTAP, NTAP])
+def test_ring_cut_at_a_corner_fails(swept, tmp_path, capsys, source, corner, size):
+    # a 0.41 um cut leaves the two bands meeting at one point, which gdstk's boolean joins
+    cell = flat_copy(swept, source, "mirror_ringtest")
+    opened = without(cell, "tap", corner_box(cell, corner, size))
+    opened.name = "mirror_ringtest"
+    line = single_failure(capsys, write(tmp_path, opened))
+    assert line.startswith("ring: FAIL mirror_ringtest: 1 of 1 device diffusion lies in no closed tap ring, the first ")
+
+
+@pytest.mark.parametrize("size, found", [(0.26, "pass mirror_ringtest: "),
+                                         (0.265, "FAIL mirror_ringtest: 1 of 1 device diffusion lies in no closed")])
+@pytest.mark.parametrize("source", [PTAP, NTAP])
+def test_corner_must_keep_the_tap_width(swept, tmp_path, capsys, source, size, found):
+    # a cut of 0.26 um leaves 0.15 um of tap between its inner corner and the hole's
+    cell = flat_copy(swept, source, "mirror_ringtest")
+    narrowed = without(cell, "tap", corner_box(cell, "bottom left", size))
+    narrowed.name = "mirror_ringtest"
+    code, lines, _ = run(capsys, write(tmp_path, narrowed))
+    assert code == (0 if found.startswith("pass") else 1)
+    assert lines[0].startswith(f"ring: {found}")
+
+
+def test_ring_drawn_from_abutting_pieces_passes(swept, tmp_path, capsys):
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    outer = ring_hole(cell).grow(BAND)
+    taps = on_layer(cell, "tap")
+    cell.remove(*taps)
+    columns = [outer.x0 + 0.25 * step for step in range(1, int(outer.width / 0.25))]
+    rows = [outer.y0 + 0.25 * step for step in range(1, int(outer.height / 0.25))]
+    pieces = [piece for strip in gdstk.slice(taps, columns, "x") for piece in strip]
+    pieces = [piece for strip in gdstk.slice(pieces, rows, "y") for piece in strip]
+
+    # every other piece goes into a placed subcell, drawn back at its origin, so its edges pick up rounding
+    shift = (0.1, 0.3)
+    holder = gdstk.Cell("ringtest_taps")
+    for piece in pieces[1::2]:
+        holder.add(piece.translate(-shift[0], -shift[1]))
+    cell.add(*pieces[::2], gdstk.Reference(holder, shift))
+    code, lines, err = run(capsys, write(tmp_path, cell))
+    assert (code, err) == (0, []), lines
+    assert lines[0].startswith("ring: pass mirror_ringtest: ptap ring tied to vss")
 
 
 def test_cell_with_no_ring_fails(swept, tmp_path, capsys):
@@ -372,7 +427,7 @@ def test_passive_arrays_are_checked_by_their_own_bodies(swept, tmp_path, capsys,
 
     # the ring opened on its left side leaves every body outside any closed ring
     hole = ring_hole(cell)
-    opened = without_tap(cell, ((hole.x0 - BAND - 1, hole.cy - 0.5), (hole.x0 + 0.1, hole.cy + 0.5)))
+    opened = without(cell, "tap", ((hole.x0 - BAND - 1, hole.cy - 0.5), (hole.x0 + 0.1, hole.cy + 0.5)))
     line = single_failure(capsys, write(tmp_path, opened))
     assert f"{count} of {count} {noun} lie in no closed tap ring" in line
 

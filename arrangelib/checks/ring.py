@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from ..geometry import Rect, layer_polygons
-from ..kit import GRID, LABELS
+from ..kit import GRID, LABELS, SKY130_RULES
 from ..primitives import GENERATORS, generator_for
 from ..primitives.tile import KINDS
 
@@ -25,6 +25,11 @@ IMPLANT_KINDS = {implant: kind for kind, (implant, _) in KINDS.items()}
 
 # box edges taken from the file and from gdstk's booleans can differ in the last bit, so box comparisons allow this
 SLACK = 1e-6
+
+# gdstk's boolean joins taps that meet at a single point, so a hole counts only if the taps still close it when
+# each is narrowed by a quarter grid step less than half the kit's tap width. A neck of 0.15 um then keeps a
+# sliver of tap, while a neck one grid step narrower, or a shared corner, comes apart.
+NARROWING = SKY130_RULES.width["tap"] / 2 - GRID / 4
 
 
 class RingError(ValueError):
@@ -79,13 +84,22 @@ def merged(cell: gdstk.Cell, layer: str) -> list[gdstk.Polygon]:
     return gdstk.boolean(layer_polygons(cell, layer), [], "or")
 
 
-def holes_of(taps: list[gdstk.Polygon]) -> list[gdstk.Polygon]:
-    if not taps:
+def enclosed(shapes: list[gdstk.Polygon]) -> list[gdstk.Polygon]:
+    if not shapes:
         return []
-    extent = Rect.bounding(bounds(tap) for tap in taps)
+    extent = Rect.bounding(bounds(shape) for shape in shapes)
     frame = extent.grow(1.0)
-    outside = gdstk.boolean(gdstk.rectangle((frame.x0, frame.y0), (frame.x1, frame.y1)), taps, "not")
+    outside = gdstk.boolean(gdstk.rectangle((frame.x0, frame.y0), (frame.x1, frame.y1)), shapes, "not")
     return [region for region in outside if extent.grow(SLACK).contains(bounds(region))]
+
+
+def holes_of(taps: list[gdstk.Polygon]) -> list[gdstk.Polygon]:
+    """The regions that the taps close off from the outside with tap no narrower than the kit's tap width."""
+    # gdstk returns a ring as one polygon cut through to its hole, and offsetting that polygon on its own
+    # opens the cut, so the taps are merged again inside the offset
+    cores = gdstk.offset(taps, -NARROWING, use_union=True)
+    closed = enclosed(cores)
+    return [hole for hole in enclosed(taps) if hole_around(hole, closed) is not None]
 
 
 def tap_holes(cell: gdstk.Cell) -> list[gdstk.Polygon]:
