@@ -700,17 +700,22 @@ Ring check
 ``python3 -m arrangelib.checks.ring GDS [CELL]`` proves the guard rings that
 extraction cannot see. CELL defaults to the file's only top cell. For that
 cell and every instance under it whose generator is sensitive, it flattens
-the sensitive cell and proves three things. Every device body lies in a
+the sensitive cell and proves four things. Every device body lies in a
 hole of one closed tap ring, all of them in the same hole. A body is a
 diffusion, a resistor's poly resistor mark or a MIM unit's capm shape. The ring
-has at least one licon and one mcon on each of its four bands, not counting the
-corners. A vdd or vss text label of that cell itself lies on met1 that reaches
-the ring's mcons.
+sits in the well or substrate that it taps. The ring has at least one licon and
+one mcon on each of its four bands, not counting the corners. A vdd or vss text
+label of that cell itself lies on met1 that reaches the ring's mcons.
 
 A ring counts as closed only if its tap is at least the kit's tap width of
 0.15 um across all the way round, so two bands that meet at a single corner
 point, or through a narrower neck, leave it open. The pieces of a ring may abut
 edge to edge.
+
+An n-tap ring must lie wholly in one n-well, and that n-well must also hold
+every pfet diffusion inside the ring, taken as any diffusion under p+ implant.
+A p-tap ring must not overlap any n-well, since a p-tap in an n-well does not
+tap the substrate.
 
 One line is printed for each sensitive instance, ``ring: pass`` or ``ring:
 FAIL`` followed by the instance's path and origin and what was found or every

@@ -11,13 +11,14 @@ from arrangelib.checks import ring
 from arrangelib.checks.ring import (RingError, check_cell, is_sensitive, main, sensitive_placements, tap_holes,
                                     unringed_devices)
 from arrangelib.geometry import Rect
-from arrangelib.kit import LABELS, LAYERS
+from arrangelib.kit import LABELS, LAYERS, SKY130_RULES
 from arrangelib.primitives.tile import BAND
 
 ROOT = Path(__file__).resolve().parent.parent
 PTAP = "guardring_ptap_4x6"
 NTAP = "guardring_ntap_5x4"
 TGATE = "tgate_inverter_n1_p2_l0p15"
+PFET_CELLS = ("mirror_pfet_r1_w4_l0p5_d1_gate", "diffpair_pfet_abba_u2_w1_l0p15_d1")
 CORNERS = ("bottom left", "bottom right", "top left", "top right")
 
 
@@ -69,6 +70,21 @@ def corner_box(cell, corner, size):
     x0, x1 = (outer.x0 - 1, outer.x0 + size) if corner.endswith("left") else (outer.x1 - size, outer.x1 + 1)
     y0, y1 = (outer.y0 - 1, outer.y0 + size) if corner.startswith("bottom") else (outer.y1 - size, outer.y1 + 1)
     return (x0, y0), (x1, y1)
+
+
+def ring_well(cell):
+    """The n-well drawn with the ring, the largest on the layer."""
+    return max(on_layer(cell, "nwell"), key=lambda polygon: polygon.area())
+
+
+def add_well(cell, box):
+    number, datatype = LAYERS["nwell"]
+    cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=number, datatype=datatype))
+    return cell
+
+
+def diffusion_count(cell):
+    return len(gdstk.boolean(on_layer(cell, "diff"), [], "or"))
 
 
 def beside(hole, side):
@@ -221,6 +237,60 @@ def test_ring_drawn_from_abutting_pieces_passes(swept, tmp_path, capsys):
     code, lines, err = run(capsys, write(tmp_path, cell))
     assert (code, err) == (0, []), lines
     assert lines[0].startswith("ring: pass mirror_ringtest: ptap ring tied to vss")
+
+
+@pytest.mark.parametrize("source", PFET_CELLS)
+def test_ringed_pfet_cell_passes(swept, tmp_path, capsys, source):
+    cell = flat_copy(swept, source, "mirror_ringtest")
+    code, lines, err = run(capsys, write(tmp_path, cell))
+    assert (code, err) == (0, [])
+    assert lines[0] == (f"ring: pass mirror_ringtest: ntap ring tied to vdd, contacted on four sides, "
+                        f"around {diffusion_count(cell)} device diffusions")
+
+
+@pytest.mark.parametrize("source", PFET_CELLS)
+def test_ntap_ring_without_its_well_fails(swept, tmp_path, capsys, source):
+    cell = drop(flat_copy(swept, source, "mirror_ringtest"), "nwell", lambda box: True)
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: the ntap ring sits in no n-well"
+
+
+@pytest.mark.parametrize("sides", ["all", "right"])
+@pytest.mark.parametrize("source", PFET_CELLS)
+def test_ntap_ring_partly_outside_its_well_fails(swept, tmp_path, capsys, source, sides):
+    # the well pulled in to the middle of the band
+    cell = flat_copy(swept, source, "mirror_ringtest")
+    well = ring_well(cell)
+    drawn, middle = bounds(well), ring_hole(cell).grow(BAND / 2)
+    cell.remove(well)
+    add_well(cell, middle if sides == "all" else Rect(drawn.x0, drawn.y0, middle.x1, drawn.y1))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: part of the ntap ring lies outside its n-well"
+
+
+@pytest.mark.parametrize("own_well", [False, True])
+@pytest.mark.parametrize("source", PFET_CELLS)
+def test_pfet_outside_the_rings_well_fails(swept, tmp_path, capsys, source, own_well):
+    # the well is cut 0.2 um round the leftmost pfet, short of its neighbour 0.27 um away
+    cell = flat_copy(swept, source, "mirror_ringtest")
+    pfet = min((bounds(polygon) for polygon in on_layer(cell, "diff")), key=lambda box: box.x0)
+    cut = pfet.grow(0.2, 0.5)
+    cut_out = without(cell, "nwell", ((cut.x0, cut.y0), (cut.x1, cut.y1)))
+    cut_out.name = "mirror_ringtest"
+    if own_well:
+        add_well(cut_out, pfet.grow(0.1))
+    line = single_failure(capsys, write(tmp_path, cut_out))
+    assert line == (f"ring: FAIL mirror_ringtest: 1 of {diffusion_count(cell)} pfet diffusions lies outside "
+                    f"the ring's n-well")
+
+
+@pytest.mark.parametrize("reach", [BAND + SKY130_RULES.well_enclosure, BAND / 2])
+def test_ptap_ring_in_a_well_fails(swept, tmp_path, capsys, reach):
+    # a well past the ring's outer edge, or one ending in the middle of its band
+    cell = flat_copy(swept, PTAP, "mirror_ringtest")
+    add_well(cell, ring_hole(cell).grow(reach))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: the ptap ring overlaps an n-well"
 
 
 def test_cell_with_no_ring_fails(swept, tmp_path, capsys):

@@ -165,6 +165,31 @@ def ring_kind(cell: gdstk.Cell, ring: gdstk.Polygon) -> str:
     return found[0] if len(found) == 1 else "tap"
 
 
+def well_failures(cell: gdstk.Cell, ring: gdstk.Polygon, hole: gdstk.Polygon, kind: str) -> list[str]:
+    """Why the ring does not tie the body its devices sit in: an n-tap ring needs one n-well holding it and every
+    pfet inside, and a p-tap ring in an n-well taps no substrate."""
+    wells = [well for well in merged(cell, "nwell") if gdstk.boolean(well, ring, "and")]
+    if kind == "ptap":
+        return ["the ptap ring overlaps an n-well"] if wells else []
+    if kind != "ntap":
+        return []
+    if not wells:
+        return ["the ntap ring sits in no n-well"]
+    home = next((well for well in wells if within(ring, well)), None)
+    if home is None:
+        return ["part of the ntap ring lies outside its n-well"]
+
+    # a pfet is a diffusion under p+ implant
+    implant = layer_polygons(cell, "psdm")
+    pfets = [diffusion for diffusion in merged(cell, "diff")
+             if within(diffusion, hole) and gdstk.boolean(diffusion, implant, "and")]
+    outside = [pfet for pfet in pfets if not within(pfet, home)]
+    if not outside:
+        return []
+    verb = "lies" if len(outside) == 1 else "lie"
+    return [f"{len(outside)} of {counted(len(pfets), 'pfet diffusion')} {verb} outside the ring's n-well"]
+
+
 def tied_supplies(cell: gdstk.Cell, mcons: list[gdstk.Polygon]) -> tuple[list[gdstk.Label], set[str]]:
     """The cell's own supply labels on met1 text, and the names of those that sit on met1 reaching the mcons."""
     text = LABELS["met1"][0]
@@ -176,7 +201,8 @@ def tied_supplies(cell: gdstk.Cell, mcons: list[gdstk.Polygon]) -> tuple[list[gd
 
 
 def check_cell(cell: gdstk.Cell) -> RingReport:
-    """Whether the cell's devices, flattened, sit in one closed ring contacted on four sides and tied to a supply."""
+    """Whether the cell's devices, flattened, sit in one closed ring on the right well, contacted on four sides and
+    tied to a supply."""
     report = RingReport(cell.name)
     bodies, report.noun = device_bodies(cell)
     report.bodies = len(bodies)
@@ -209,6 +235,7 @@ def check_cell(cell: gdstk.Cell) -> RingReport:
         return report
     ring, hole = taps[rings.pop()], holes[used[0]]
     report.kind = ring_kind(cell, ring)
+    report.failures += well_failures(cell, ring, hole, report.kind)
 
     # contacts beside every side of the hole
     licons, mcons = cuts_on(layer_polygons(cell, "licon"), ring), cuts_on(layer_polygons(cell, "mcon"), ring)
