@@ -293,6 +293,69 @@ def test_ptap_ring_in_a_well_fails(swept, tmp_path, capsys, reach):
     assert line == "ring: FAIL mirror_ringtest: the ptap ring overlaps an n-well"
 
 
+NFET_CELL = "mirror_nfet_r2x1_w4_l1_d1"
+RAIL = {NFET_CELL: "vss", PFET_CELLS[0]: "vdd"}
+
+
+def relabel(cell, old, new):
+    label = supply_label(cell, old)
+    cell.remove(label)
+    cell.add(gdstk.Label(new, label.origin, layer=label.layer, texttype=label.texttype))
+    return cell
+
+
+def swap_implant(cell, old, new):
+    """Draw every shape of one implant on the other instead."""
+    number, datatype = LAYERS[new]
+    shapes = on_layer(cell, old)
+    cell.remove(*shapes)
+    cell.add(*[gdstk.Polygon(shape.points, layer=number, datatype=datatype) for shape in shapes])
+    return cell
+
+
+@pytest.mark.parametrize("source, implant", [(NFET_CELL, "psdm"), (PFET_CELLS[0], "nsdm")])
+def test_ring_with_no_implant_fails(swept, tmp_path, capsys, source, implant):
+    cell = drop(flat_copy(swept, source, "mirror_ringtest"), implant, lambda box: True)
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: the ring has neither n+ nor p+ implant"
+
+
+@pytest.mark.parametrize("source, other", [(NFET_CELL, "nsdm"), (PFET_CELLS[0], "psdm")])
+def test_ring_under_both_implants_fails(swept, tmp_path, capsys, source, other):
+    cell = flat_copy(swept, source, "mirror_ringtest")
+    outer = ring_hole(cell).grow(BAND)
+    number, datatype = LAYERS[other]
+    cell.add(gdstk.rectangle((outer.x0, outer.y0), (outer.x1, outer.y0 + BAND), layer=number, datatype=datatype))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == "ring: FAIL mirror_ringtest: the ring has both n+ and p+ implant"
+
+
+@pytest.mark.parametrize("source, kind, other", [(NFET_CELL, "ptap", "vdd"), (PFET_CELLS[0], "ntap", "vss")])
+def test_ring_tied_to_the_other_supply_fails(swept, tmp_path, capsys, source, kind, other):
+    cell = relabel(flat_copy(swept, source, "mirror_ringtest"), RAIL[source], other)
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == f"ring: FAIL mirror_ringtest: the {kind} ring is tied to {other}, not {RAIL[source]}"
+
+
+def test_pfets_in_a_ptap_ring_fail(swept, tmp_path, capsys):
+    # the pfet mirror's ring made a p-tap ring on vss with no well, which leaves its pfets untied
+    cell = flat_copy(swept, PFET_CELLS[0], "mirror_ringtest")
+    count = diffusion_count(cell)
+    cell = relabel(drop(swap_implant(cell, "nsdm", "psdm"), "nwell", lambda box: True), "vdd", "vss")
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == f"ring: FAIL mirror_ringtest: {count} of {count} device diffusions are pfets inside a ptap ring"
+
+
+def test_nfets_in_an_ntap_ring_fail(swept, tmp_path, capsys):
+    # the nfet mirror's ring made an n-tap ring on vdd in a well over everything, which puts its nfets in the well
+    cell = flat_copy(swept, NFET_CELL, "mirror_ringtest")
+    count = diffusion_count(cell)
+    cell = relabel(swap_implant(cell, "psdm", "nsdm"), "vss", "vdd")
+    add_well(cell, ring_hole(cell).grow(BAND + SKY130_RULES.well_enclosure))
+    line = single_failure(capsys, write(tmp_path, cell))
+    assert line == f"ring: FAIL mirror_ringtest: {count} of {count} device diffusions are nfets inside an ntap ring"
+
+
 def test_cell_with_no_ring_fails(swept, tmp_path, capsys):
     bare = drop(flat_copy(swept, NTAP, "diffpair_bare"), "tap", lambda box: True)
     line = single_failure(capsys, write(tmp_path, bare))

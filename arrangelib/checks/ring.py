@@ -18,6 +18,10 @@ from ..primitives.tile import KINDS
 
 SUPPLIES = ("vdd", "vss")
 
+# the supply each kind of ring ties, and the implant of a device that does not belong inside it
+RAILS = {"ptap": "vss", "ntap": "vdd"}
+FOREIGN = {"ptap": ("psdm", "pfet"), "ntap": ("nsdm", "nfet")}
+
 # the layer that marks each kind of device body, and what a body of it is called
 BODIES = {"diff": "device diffusion", "polyres": "resistor body", "capm": "MIM plate"}
 NOTHING = "no device diffusion, resistor body or MIM plate to check"
@@ -160,9 +164,21 @@ def cuts_on(cuts: list[gdstk.Polygon], ring: gdstk.Polygon) -> list[gdstk.Polygo
     return [cut for cut in cuts if extent.contains(bounds(cut)) and within(cut, ring)]
 
 
-def ring_kind(cell: gdstk.Cell, ring: gdstk.Polygon) -> str:
-    found = [kind for implant, kind in IMPLANT_KINDS.items() if gdstk.boolean(ring, layer_polygons(cell, implant), "and")]
-    return found[0] if len(found) == 1 else "tap"
+def ring_kinds(cell: gdstk.Cell, ring: gdstk.Polygon) -> list[str]:
+    """The kinds whose implant covers part of the ring; a sound ring has exactly one."""
+    return [kind for implant, kind in IMPLANT_KINDS.items() if gdstk.boolean(ring, layer_polygons(cell, implant), "and")]
+
+
+def foreign_devices(cell: gdstk.Cell, hole: gdstk.Polygon, kind: str) -> list[str]:
+    """Why devices of the other polarity, whose body the ring does not tie, sit inside it."""
+    implant, device = FOREIGN[kind]
+    inside = [diffusion for diffusion in merged(cell, "diff") if within(diffusion, hole)]
+    found = [diffusion for diffusion in inside if gdstk.boolean(diffusion, layer_polygons(cell, implant), "and")]
+    if not found:
+        return []
+    what = f"is {'an' if device == 'nfet' else 'a'} {device}" if len(found) == 1 else f"are {device}s"
+    return [f"{len(found)} of {counted(len(inside), 'device diffusion')} {what} inside "
+            f"{'an' if kind == 'ntap' else 'a'} {kind} ring"]
 
 
 def well_failures(cell: gdstk.Cell, ring: gdstk.Polygon, hole: gdstk.Polygon, kind: str) -> list[str]:
@@ -171,8 +187,6 @@ def well_failures(cell: gdstk.Cell, ring: gdstk.Polygon, hole: gdstk.Polygon, ki
     wells = [well for well in merged(cell, "nwell") if gdstk.boolean(well, ring, "and")]
     if kind == "ptap":
         return ["the ptap ring overlaps an n-well"] if wells else []
-    if kind != "ntap":
-        return []
     if not wells:
         return ["the ntap ring sits in no n-well"]
     home = next((well for well in wells if within(ring, well)), None)
@@ -234,8 +248,15 @@ def check_cell(cell: gdstk.Cell) -> RingReport:
         report.failures.append(f"the {plural(report.noun)} are split over {len(used)} holes of one tap ring")
         return report
     ring, hole = taps[rings.pop()], holes[used[0]]
-    report.kind = ring_kind(cell, ring)
-    report.failures += well_failures(cell, ring, hole, report.kind)
+    kinds = ring_kinds(cell, ring)
+    if len(kinds) != 1:
+        report.kind = "tap"
+        report.failures.append("the ring has neither n+ nor p+ implant" if not kinds
+                               else "the ring has both n+ and p+ implant")
+    else:
+        report.kind = kinds[0]
+        report.failures += well_failures(cell, ring, hole, report.kind)
+        report.failures += foreign_devices(cell, hole, report.kind)
 
     # contacts beside every side of the hole
     licons, mcons = cuts_on(layer_polygons(cell, "licon"), ring), cuts_on(layer_polygons(cell, "mcon"), ring)
@@ -256,6 +277,9 @@ def check_cell(cell: gdstk.Cell) -> RingReport:
         report.failures.append("the ring's met1 carries both vdd and vss labels")
     else:
         report.supply = supplies.pop()
+        rail = RAILS.get(report.kind)
+        if rail is not None and report.supply != rail:
+            report.failures.append(f"the {report.kind} ring is tied to {report.supply}, not {rail}")
     return report
 
 
