@@ -166,34 +166,38 @@ separate ngspice run before the plan was changed. No limit was eased.
 The CI time figures that finding 8 asks for at the first step are recorded in
 the project's closing notes, not here.
 
-The premise of finding 1 did not reproduce at step 3. There, one ngspice 45
-run at tt for each of -40 and 125 C, with the temperature set by ``.temp``, and
-one at 27 C read a 0.69 x 100 um unit of both xhigh_po models.
+Finding 1 was questioned at step 3 on the strength of runs with the older
+``libs.tech/ngspice`` library, in which both xhigh_po models carried the kit's
+coefficient and the width-specific one read 8 % below the generic one. That is
+not the library that the specification names or that signoff simulates, and
+none of its figures carries over to this project. The finding stands for every
+figure that signoff judges.
+
+With the combined library, the values check now reads every swept resistor
+array at -40, 27 and 125 C. ngspice keeps the small coefficient of the two
+heads and drops that of the body. The string nearest R1, eight 0.69 x 17.1 um
+units, reads as follows in ``make values`` at commit e549d21.
 
 .. list-table::
    :header-rows: 1
 
-   * - Model
+   * - Cell
      - -40 C
      - 27 C
      - 125 C
-   * - sky130_fd_pr__res_xhigh_po_0p69, which the subcircuits and Magic's
-       extraction use
-     - 322.32 kOhm
-     - 290.26 kOhm
-     - 256.02 kOhm
-   * - sky130_fd_pr__res_xhigh_po, the generic model
-     - 350.32 kOhm
-     - 315.46 kOhm
-     - 278.18 kOhm
+   * - ``resarray_w0p69_l17p1_s8_d1``
+     - 431.48 kOhm
+     - 431.52 kOhm
+     - 431.27 kOhm
 
-Both fall by about 1.2e-3/K above 27 C and 1.6e-3/K below it, so the simulated
-resistor carries the kit's coefficient, and the 315.45 kOhm of the finding is
-the generic model at 27 C alone. The fix stands, because the window was chosen
-to serve a resistor with the coefficient as well as one without it. The
-transfer bench at ss_hot and ff_cold therefore already runs the case that the
-resistor-coefficient study was to add. Since the width-specific model reads
-8 % lower than the generic one, R1 is sized with the width-specific model.
+The whole string moves by less than 0.06 % over 165 K, against about 39 %
+that the card's body coefficient would give. The generic and the width-specific
+name of a 0.69 x 100 um unit both read 315.45 kOhm at 27 C, the hand figure
+to five figures, in an ngspice run that a test of the values check repeats. The silicon case, with the
+kit's coefficient applied to R1 and the window's resistors by temperature, is
+the temperature study of step 4d, listed in ``signoff/pending`` as
+``study:resistor_coefficient``. R1 is sized in the combined library, where
+eight 0.69 x 17.1 um units give 431.5 kOhm rather than 400 kOhm.
 
 Second review
 -------------

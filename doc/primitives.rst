@@ -66,6 +66,11 @@ device is used only when both files read, the digest matches, and the record
 equals what the GDS measures. Otherwise both files are removed and the device
 is drawn again, and the run names the file at fault on standard error.
 
+Magic draws each device in a hidden work folder under ``build/devices``,
+named after the device, and removes it afterwards. A draw that is killed
+leaves its folder behind, so every build removes such folders before it draws
+anything.
+
 From 0.26 um of length Magic contacts every finger at both ends. A contact
 that no wire uses is then a met1 pad 0.23 um high and 0.29 um or L - 0.04 um
 wide, whichever is more. Up to a length of 0.40 um that is under the met1
@@ -123,6 +128,12 @@ subcircuits, whose ports are connected by name and written in the child's
 order. A subcircuit's text holds each child's definition once, ahead of its
 own, so that a block's netlist and its layout can be written from one table
 of instances and nets.
+
+Every size in a subcircuit is written with all the digits it was drawn with.
+Sizes lie on the 0.005 um grid, so three decimals hold any of them, and the
+writer refuses a size off that grid rather than round it. A resistor body of
+166.53 um is stated as 166.53, not 166.5, and the sweep keeps such a string as
+a regression case.
 
 Guard ring
 ----------
@@ -465,7 +476,11 @@ pairs are dealt out along a serpentine through the lower half in proportion to
 each group's count, so two equal groups form a checkerboard and a 1:2 pair of
 groups interleaves. Every group's centroid falls on the centre when at most one
 count is odd. With two odd counts the last pair dealt is split between them,
-and both centroids miss the centre, as in the split pair ``[1, 1]``.
+and both centroids miss the centre, as in the split pair ``[1, 1]``. The build
+then prints one note on standard error giving each group's miss in um, measured
+from the drawn capacitors, and the cell's report keeps the same figures under
+``centroid_miss_um``. For the swept ``caparray_w4_l4_1x2_g1x1`` the note reads
+``top1 by (-3.13, 0) um and top2 by (3.13, 0) um``.
 
 Each group's top plates are joined without crossing the other group's. The
 first group leaves every unit upwards and the second downwards, each by a met4
@@ -578,121 +593,161 @@ Values by hand
 --------------
 
 ``python3 -m arrangelib.checks.values CASES`` computes what every swept
-capacitor and resistor array should measure from the kit's typical model
-cards, and compares it with one ngspice run at tt of the generated
-subcircuits. A MIM unit is the area term times ``camimc`` (2.00 fF/um2) plus
-the perimeter term times ``cpmimc`` (0.19 fF/um), with each side shortened by
-``m3_dw`` (0.025 um). An xhigh_po unit of width W and length L is L times
-``rsheet`` (2000 Ohm) over W, plus the end resistance
--46.62/W\ :sup:`2` + 331.73/W + 20.576 Ohm of the width-specific model, whose
-variation terms are zero at tt. A capacitor is read from the imaginary part of
-the current of a 1 V AC source at 1 MHz on one top port, with every other port
-grounded. A resistor is read from the DC current of a 10 mV source between
-``a`` and the node asked, with the other signal ports left open. The check
-reads the coefficients and the expressions it relies on from the model cards,
-and fails if any is missing, repeated or changed. It fails when any figure
-differs by 2 % or more, which a factor of two or a series string read as
-parallel units exceeds many times over. ``make values`` runs it on the sweep,
-as ``make test`` does.
+capacitor and resistor array should measure from the model cards of the kit's
+combined library, ``libs.tech/combined/sky130.lib.spice``, and compares it with
+one ngspice run of the generated subcircuits at tt and at -40, 27 and 125 C.
+The combined library is the one that signoff simulates, and every deck the
+project writes loads it and no other. ``check_deck`` in ``arrangelib.kit``
+refuses a deck that names ``libs.tech/ngspice`` or ``libs.ref``, and a test
+reads every deck the project writes.
 
-The table is the output of ``make values`` on the sweep of this revision, run
-on 2026-12-23.
+A MIM unit of drawn width W and length L is ``sw_cap_mim_ca`` (2 fF/um2) times
+(W + ``sw_cap_mim_dw``) times (L + ``sw_cap_mim_dw``), with ``sw_cap_mim_dw``
+0.15 um. The combined card has no perimeter term. An xhigh_po unit is a body of
+``sw_sky130_fd_pr__res_xhigh_po_rs`` (2000 Ohm) times (L - 0.0592 um) over its
+effective width, plus two heads of 188.2 Ohm um over the effective width plus
+1.41 um. The effective width is W - 0.056 um, less 0.0672 um for each micron by
+which W falls short of 0.69 um. The subcircuits name the width-specific models,
+such as sky130_fd_pr__res_xhigh_po_0p69, which the combined library maps onto
+the generic model at that width, so both names read alike.
+
+ngspice drops the temperature coefficient of the body, whose value is an
+expression of its own voltage, and keeps that of the heads (-4.3e-4/K and
+-1.3e-5/K2 about 25 C). The hand figures do the same. A library or simulator
+that brought the body's coefficient back would fail the check at -40 and
+125 C. A plain resistor of known coefficient in the same deck shows that each
+temperature was set, and the check fails if it reads otherwise. The voltage
+terms of the body are taken as one, since the 10 mV probe moves them by under
+0.01 %.
+
+A capacitor is read from the imaginary part of the current of a 1 V AC source
+at 1 MHz on one top port, with every other port grounded. A resistor is read
+from the DC current of a 10 mV source between ``a`` and the node asked, with
+the other signal ports left open. The check reads the parameters and the
+expressions it relies on from the model cards and from the tt section of the
+library, and fails if any is missing, repeated, shifted by corner or changed.
+It fails when any figure differs from its hand figure by 0.1 % or more at any
+of the three temperatures, so that a figure 0.5 % off fails as surely as a
+factor of two or a series string read as parallel units. ``make values`` runs
+it on the sweep, as ``make test`` does.
+
+The table gives the output of ``make layout`` and then ``make values`` on the
+sweep at commit e549d21, run on 2026-12-23. Only the hand figure at 27 C is
+shown. Those at -40 and 125 C differ from it by the heads' coefficient alone.
+Every one of the 48 differences that the run printed, one a figure and
+temperature, reads -0.000 % to three decimals.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Terminals
-     - By hand
-     - Simulated
-     - Difference
+     - By hand at 27 C
+     - Simulated at -40 C
+     - 27 C
+     - 125 C
    * - ``caparray_w5_l5_2x2_dummies``
      - top to bot
-     - 213.1 fF
-     - 213.1 fF
-     - 0.000 %
+     - 212.18 fF
+     - 212.18 fF
+     - 212.18 fF
+     - 212.18 fF
    * - ``caparray_w6_l6_3x4_g4x8_dummies``
      - top1 to bot
-     - 303.8 fF
-     - 303.8 fF
-     - 0.000 %
+     - 302.58 fF
+     - 302.58 fF
+     - 302.58 fF
+     - 302.58 fF
    * - ``caparray_w6_l6_3x4_g4x8_dummies``
      - top2 to bot
-     - 607.5 fF
-     - 607.5 fF
-     - 0.000 %
+     - 605.16 fF
+     - 605.16 fF
+     - 605.16 fF
+     - 605.16 fF
    * - ``caparray_w6p2_l6p2_2x3_dummies``
      - top to bot
-     - 485.7 fF
-     - 485.7 fF
-     - 0.000 %
+     - 483.87 fF
+     - 483.87 fF
+     - 483.87 fF
+     - 483.87 fF
    * - ``caparray_w4_l4_1x2_g1x1``
      - top1 to bot
-     - 34.62 fF
-     - 34.62 fF
-     - 0.000 %
+     - 34.445 fF
+     - 34.445 fF
+     - 34.445 fF
+     - 34.445 fF
    * - ``caparray_w4_l4_1x2_g1x1``
      - top2 to bot
-     - 34.62 fF
-     - 34.62 fF
-     - 0.000 %
+     - 34.445 fF
+     - 34.445 fF
+     - 34.445 fF
+     - 34.445 fF
    * - ``resarray_w0p69_l17p1_s8_d1``
      - a to b
-     - 399.7 kOhm
-     - 399.7 kOhm
-     - 0.000 %
+     - 431.52 kOhm
+     - 431.48 kOhm
+     - 431.52 kOhm
+     - 431.27 kOhm
    * - ``resarray_w1p41_l10_p4_d1``
      - a to b
-     - 3.604 kOhm
-     - 3.604 kOhm
-     - -0.001 %
+     - 3.7049 kOhm
+     - 3.704 kOhm
+     - 3.7049 kOhm
+     - 3.6991 kOhm
    * - ``resarray_w0p69_l5_s6_t2x4_d1``
      - a to tap2
-     - 29.79 kOhm
-     - 29.79 kOhm
-     - -0.001 %
+     - 31.54 kOhm
+     - 31.531 kOhm
+     - 31.54 kOhm
+     - 31.477 kOhm
    * - ``resarray_w0p69_l5_s6_t2x4_d1``
      - a to tap4
-     - 59.58 kOhm
-     - 59.58 kOhm
-     - 0.000 %
+     - 63.08 kOhm
+     - 63.061 kOhm
+     - 63.08 kOhm
+     - 62.954 kOhm
    * - ``resarray_w0p69_l5_s6_t2x4_d1``
      - a to b
-     - 89.38 kOhm
-     - 89.38 kOhm
-     - 0.000 %
+     - 94.621 kOhm
+     - 94.592 kOhm
+     - 94.62 kOhm
+     - 94.43 kOhm
    * - ``resarray_w2p85_l3_s2_d2``
      - a to b
-     - 4.473 kOhm
-     - 4.473 kOhm
-     - -0.001 %
+     - 4.3891 kOhm
+     - 4.3844 kOhm
+     - 4.3891 kOhm
+     - 4.3582 kOhm
    * - ``resarray_w5p73_l2_p2_d0``
      - a to b
-     - 0.3876 kOhm
-     - 0.3876 kOhm
-     - -0.003 %
+     - 0.36859 kOhm
+     - 0.3679 kOhm
+     - 0.36859 kOhm
+     - 0.36402 kOhm
    * - ``resarray_w0p35_l4_s3_d0``
      - a to b
-     - 70.33 kOhm
-     - 70.33 kOhm
-     - 0.000 %
+     - 87.872 kOhm
+     - 87.855 kOhm
+     - 87.872 kOhm
+     - 87.757 kOhm
    * - ``resarray_w0p35_l0p51_s2_d1``
      - a to b
-     - 7.004 kOhm
-     - 7.004 kOhm
-     - -0.002 %
+     - 7.0975 kOhm
+     - 7.0858 kOhm
+     - 7.0975 kOhm
+     - 7.0205 kOhm
+   * - ``resarray_w0p69_l166p53_s2_d1``
+     - a to b
+     - 1050.7 kOhm
+     - 1050.6 kOhm
+     - 1050.7 kOhm
+     - 1050.6 kOhm
 
-The two agree to within 0.003 % on every figure.
-
-The subcircuits name the width-specific xhigh_po models, such as
-sky130_fd_pr__res_xhigh_po_0p69, which Magic also extracts. In one ngspice run
-at tt of a single 0.69 x 100 um unit of each model, made while this check was
-written, the width-specific model gave 290.26 kOhm and the kit's generic
-sky130_fd_pr__res_xhigh_po model 315.45 kOhm. The second is the figure that
-section Sensitivity over corners of "arrangelib: SKY130 analog primitives and
-a multivibrator VFC" quotes. R1 is therefore sized with the width-specific
-model, and the R1 case of the sweep is eight 0.69 x 17.1 um units for
-399.7 kOhm.
+The resistor case of the sweep nearest R1 is eight 0.69 x 17.1 um units. It
+reads 431.5 kOhm in the combined library, not the 399.7 kOhm it was sized for
+from the older library, whose width-specific models read about 8 % lower. The
+sizing of R1 belongs to the sizing script, and no figure of the older library
+carries over to this project.
 
 Ring check
 ----------
@@ -716,6 +771,12 @@ An n-tap ring must lie wholly in one n-well, and that n-well must also hold
 every pfet diffusion inside the ring, taken as any diffusion under p+ implant.
 A p-tap ring must not overlap any n-well, since a p-tap in an n-well does not
 tap the substrate.
+
+The ring must lie under exactly one of the two implants, which makes it a
+p-tap or an n-tap ring. A p-tap ring must be tied to vss and hold no pfet, and
+an n-tap ring must be tied to vdd and hold no nfet, an nfet being any diffusion
+under n+ implant. A ring of the other kind would leave those devices' bodies
+untied.
 
 One line is printed for each sensitive instance, ``ring: pass`` or ``ring:
 FAIL`` followed by the instance's path and origin and what was found or every

@@ -13,9 +13,9 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | mirror (ratioed, optional low-voltage cascode, own guard ring) | built, five swept cases |
 | diffpair (common-centroid ABBA in one row or ABBA over BAAB, own guard ring) | built, five swept cases |
 | caparray (cap_mim_m3_1 units on one met3 bottom plate, one or two top-plate groups, dummy ring, own guard ring) | built, four swept cases |
-| resarray (res_xhigh_po units in series, tapped or in parallel, end dummies, own guard ring) | built, seven swept cases |
+| resarray (res_xhigh_po units in series, tapped or in parallel, end dummies, own guard ring) | built, eight swept cases |
 | ring check of the sensitive primitives | runs on every swept mirror, diff pair and array |
-| values of the arrays by hand from the model cards, against a tt simulation | runs on every swept array |
+| values of the arrays by hand from the combined library's model cards, against a tt simulation at -40, 27 and 125 C | runs on every swept array |
 | vfc, sample_hold | not built |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
@@ -30,7 +30,7 @@ After cloning, with the sign-off lock copied in (`make lock`):
 | `make test` | builds every layout, runs the unit tests, the ring check and the values check, then the same sign-off |
 | `make layout` | checks every case of tests/cases/primitives.toml, then builds them into build/gds and build/spice |
 | `make ring` | runs the ring check on every swept cell whose generator carries its own guard ring |
-| `make values` | compares each swept array's capacitance or resistance by hand with a tt ngspice run of its subcircuit |
+| `make values` | compares each swept array's capacitance or resistance by hand with a tt ngspice run of its subcircuit at -40, 27 and 125 C |
 | `make lock` | copies the locked specification beside the project's files |
 
 CI runs .ci/run, which installs what these commands use and calls `make test`.
@@ -46,7 +46,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 | sky130A under $PDK_ROOT | the only process used |
 | Magic 8.3 | device drawing, and extraction inside signoff |
 | Netgen, KLayout | inside signoff |
-| ngspice 45 | inside signoff, and for the values check |
+| ngspice 45 | inside signoff, and for the values check, always with the kit's libs.tech/combined/sky130.lib.spice |
 | Python 3.11 with gdstk, numpy and pytest | generators and tests |
 | GNU Make | the commands above |
 
