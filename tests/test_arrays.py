@@ -11,10 +11,8 @@ from arrangelib.primitives.mirror import build_mirror
 from arrangelib.primitives.placement import diffpair_rows, mirror_row
 from arrangelib.primitives.rows import FIRST, PITCH, TRACK
 from arrangelib.spice import value
-from conftest import swept_cases
+from conftest import METALS, VIAS, MetalNets, swept_cases
 
-METALS = ("met1", "met2", "met3")
-CUTS = {"via1": ("met1", "met2"), "via2": ("met2", "met3")}
 
 
 def devices_of(text):
@@ -25,51 +23,24 @@ def devices_of(text):
 def wiring(path):
     """The top cell's own wiring as nets, each with its metal area per layer and its cuts per kind.
 
-    Nets are traced from the drawn shapes alone: merged metal on each layer, joined where a cut's centre
-    lies inside both of its metals, and named by the labels on met2.
+    Nets are traced from the top cell's own shapes and named by the labels on met2.
     """
     (top,) = gdstk.read_gds(str(path)).top_level()
-
-    def shapes(layer):
-        return [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer]]
-
-    pieces = [(layer, polygon) for layer in METALS for polygon in gdstk.boolean(shapes(layer), [], "or")]
-    parent = list(range(len(pieces)))
-
-    def find(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    def holding(layer, point):
-        return [index for index, (found, polygon) in enumerate(pieces)
-                if found == layer and gdstk.inside([point], polygon)[0]]
-
-    cuts = []
-    for cut, (lower, upper) in CUTS.items():
-        for polygon in shapes(cut):
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            centre = ((x0 + x1) / 2, (y0 + y1) / 2)
-            below, above = holding(lower, centre), holding(upper, centre)
-            assert len(below) == 1 and len(above) == 1, (path, cut, centre)
-            parent[find(below[0])] = find(above[0])
-            cuts.append((cut, below[0]))
-
+    traced = MetalNets(lambda layer: [polygon for polygon in top.polygons
+                                      if (polygon.layer, polygon.datatype) == LAYERS[layer]])
+    find = traced.find
     text_layer = LABELS["met2"][0]
-    nets = {}
-    for label in top.labels:
-        if (label.layer, label.texttype) == text_layer:
-            (index,) = holding("met2", label.origin)
-            nets[label.text] = find(index)
+    nets = {label.text: find(traced.holding("met2", label.origin))
+            for label in top.labels if (label.layer, label.texttype) == text_layer}
     measured = {}
     for name, root in nets.items():
         areas = {layer: 0.0 for layer in METALS}
-        members = [polygon for index, (layer, polygon) in enumerate(pieces) if find(index) == root]
-        for index, (layer, polygon) in enumerate(pieces):
+        members = []
+        for index, (layer, polygon) in enumerate(traced.pieces):
             if find(index) == root:
                 areas[layer] += polygon.area()
-        counts = {cut: sum(1 for kind, index in cuts if kind == cut and find(index) == root) for cut in CUTS}
+                members.append(polygon)
+        counts = {via: sum(1 for kind, index in traced.cuts if kind == via and find(index) == root) for via in VIAS}
         measured[name] = {"areas": areas, "cuts": counts, "shapes": members}
     return measured
 

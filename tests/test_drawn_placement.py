@@ -4,12 +4,10 @@ from statistics import fmean
 import gdstk
 import pytest
 
-from arrangelib.kit import CUTS, LABELS, LAYERS
+from arrangelib.kit import LABELS
 from arrangelib.primitives import GENERATORS
-from conftest import swept_cases
+from conftest import MetalNets, middle, shapes_of, swept_cases
 
-METALS = ("met1", "met2", "met3")
-VIAS = ("via1", "via2")
 SIDES = (("inp", "outp"), ("inn", "outn"))
 STRAY = "stray"
 
@@ -57,34 +55,8 @@ def drawn_rows(path):
     a via's centre lies inside the metal above and below it. They are named by the met1 and met2 labels.
     """
     (top,) = gdstk.read_gds(str(path)).top_level()
-
-    def shapes(owner, layer):
-        return owner.get_polygons(layer=LAYERS[layer][0], datatype=LAYERS[layer][1])
-
-    def middle(polygon):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        return (x0 + x1) / 2, (y0 + y1) / 2
-
-    pieces = [(layer, polygon) for layer in METALS for polygon in gdstk.boolean(shapes(top, layer), [], "or")]
-    parent = list(range(len(pieces)))
-
-    def find(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    def holding(layer, point):
-        found = [index for index, (on, polygon) in enumerate(pieces)
-                 if on == layer and gdstk.inside([point], polygon)[0]]
-        assert len(found) == 1, (path.name, layer, point)
-        return found[0]
-
-    for via in VIAS:
-        lower, upper = CUTS[via]
-        for polygon in shapes(top, via):
-            centre = middle(polygon)
-            parent[find(holding(lower, centre))] = find(holding(upper, centre))
+    traced = MetalNets(lambda layer: shapes_of(top, layer))
+    find, holding = traced.find, traced.holding
 
     names = {}
     for label in top.labels:
@@ -96,10 +68,10 @@ def drawn_rows(path):
     # met1 within the diffusion's height is a column, beyond it the gate contact
     units = []
     for reference in top.references:
-        (diffusion,) = shapes(reference, "diff")
+        (diffusion,) = shapes_of(reference, "diff")
         (x0, y0), (x1, y1) = diffusion.bounding_box()
         columns, gates = [], []
-        for metal in shapes(reference, "met1"):
+        for metal in shapes_of(reference, "met1"):
             (_, bottom), (_, top_edge) = metal.bounding_box()
             inside = bottom >= y0 - 0.1 and top_edge <= y1 + 0.1
             (columns if inside else gates).append(middle(metal))
