@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..build import CaseError, read_cases
-from ..kit import XHIGH_PO_WIDTHS, KitError, check_deck, find_kit
+from ..kit import COMBINED_LIBRARY, XHIGH_PO_WIDTHS, KitError, check_deck, find_kit
 from ..primitives import GENERATORS
 from ..primitives.caparray import top_ports
 from ..primitives.resarray import node_names
@@ -31,9 +31,9 @@ THERMOMETER_TC = 1e-3
 # under 0.01 %. A series string of eight units sees barely a millivolt a unit.
 PROBE = 0.01
 
-COMBINED = "libs.tech/combined"
+COMBINED = COMBINED_LIBRARY.rsplit("/", 1)[0]
 MODEL_FILES = {
-    "library": f"{COMBINED}/sky130.lib.spice",
+    "library": COMBINED_LIBRARY,
     "resistors": f"{COMBINED}/continuous/models_resistors.spice",
     "capacitors": f"{COMBINED}/continuous/models_capacitors.spice",
     "widths": f"{COMBINED}/rescap/sky130_fd_pr__model__res.model.spice",
