@@ -169,11 +169,17 @@ def ring_kinds(cell: gdstk.Cell, ring: gdstk.Polygon) -> list[str]:
     return [kind for implant, kind in IMPLANT_KINDS.items() if gdstk.boolean(ring, layer_polygons(cell, implant), "and")]
 
 
+def diffusions_in(cell: gdstk.Cell, hole: gdstk.Polygon, implant: str) -> tuple[list, list]:
+    """Every device diffusion inside the hole, and those of them under one implant."""
+    inside = [diffusion for diffusion in merged(cell, "diff") if within(diffusion, hole)]
+    shapes = layer_polygons(cell, implant)
+    return inside, [diffusion for diffusion in inside if gdstk.boolean(diffusion, shapes, "and")]
+
+
 def foreign_devices(cell: gdstk.Cell, hole: gdstk.Polygon, kind: str) -> list[str]:
     """Why devices of the other polarity, whose body the ring does not tie, sit inside it."""
     implant, device = FOREIGN[kind]
-    inside = [diffusion for diffusion in merged(cell, "diff") if within(diffusion, hole)]
-    found = [diffusion for diffusion in inside if gdstk.boolean(diffusion, layer_polygons(cell, implant), "and")]
+    inside, found = diffusions_in(cell, hole, implant)
     if not found:
         return []
     what = f"is {'an' if device == 'nfet' else 'a'} {device}" if len(found) == 1 else f"are {device}s"
@@ -194,9 +200,7 @@ def well_failures(cell: gdstk.Cell, ring: gdstk.Polygon, hole: gdstk.Polygon, ki
         return ["part of the ntap ring lies outside its n-well"]
 
     # a pfet is a diffusion under p+ implant
-    implant = layer_polygons(cell, "psdm")
-    pfets = [diffusion for diffusion in merged(cell, "diff")
-             if within(diffusion, hole) and gdstk.boolean(diffusion, implant, "and")]
+    _, pfets = diffusions_in(cell, hole, "psdm")
     outside = [pfet for pfet in pfets if not within(pfet, home)]
     if not outside:
         return []

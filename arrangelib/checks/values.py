@@ -133,12 +133,13 @@ def read_parameter(text: str, name: str, where: str) -> float:
     if len(found) != 1:
         raise ValuesError(f"{where} gives {name} {len(found)} times, not once")
     match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*", found[0])
+    garbled = ValuesError(f"{where}: {name} = {{{found[0]}}} is not a number plus a corner shift")
+    if match is None:
+        raise garbled
     try:
-        if match is None:
-            raise ValueError
         nominal, shift = float(match.group(1)), float(match.group(2))
     except ValueError:
-        raise ValuesError(f"{where}: {name} = {{{found[0]}}} is not a number plus a corner shift") from None
+        raise garbled from None
     if shift != 0.0:
         raise ValuesError(f"{where} shifts {name} by {shift:g} at its corner, so it is not the typical card")
     return nominal
