@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CASES := tests/cases/primitives.toml
 
-.PHONY: all layout ring values signoff test lock clean
+.PHONY: all layout ring values sizing fixture signoff test lock clean
 
 all: signoff
 
@@ -19,6 +19,14 @@ ring: layout
 # each swept capacitor and resistor array by hand from the model cards, against a tt simulation
 values: layout
 	$(PYTHON) -m arrangelib.checks.values $(CASES) --out build
+
+# table 3.1 reproduced from equation (2), then the operating point sized and written to sized.toml
+sizing:
+	$(PYTHON) -m arrangelib.sizing
+
+# table 3.1 of the reference paper, as printed, into the committed fixture that tests and CI read
+fixture:
+	$(PYTHON) -m arrangelib.sizing.table ../shared/references/multivibrator-vfc-180nm.txt tests/fixtures/table_3_1.csv
 
 signoff: layout
 	signoff run signoff/vfc.toml

@@ -116,19 +116,21 @@ class Coefficients:
         """One unit's capacitance in fF, from its area term alone, as the combined card has no edge term."""
         return self.mim_ca * (w + self.mim_dw) * (l + self.mim_dw)
 
-    def xhigh_po(self, w: float, l: float, temperature: float = NOMINAL_TEMPERATURE) -> float:
+    def xhigh_po(self, w: float, l: float, temperature: float = NOMINAL_TEMPERATURE,
+                 body_tc: tuple[float, float] = (0.0, 0.0)) -> float:
         """One unit's resistance in ohms, body and both heads, with the voltage terms taken as one and
-        the heads alone moving with temperature."""
+        the heads alone moving with temperature, as ngspice runs the card. A body coefficient about the
+        same nominal temperature gives the unit as silicon would have it."""
         width = w - WIDTH_LOSS + 2 * self.polycd - CROWDING * max(CROWDING_WIDTH - w, 0.0)
-        body = self.rsheet * (l - LENGTH_LOSS) / width
         rise = temperature - float(HEAD_NOMINAL)
+        body = self.rsheet * (l - LENGTH_LOSS) / width * (1 + body_tc[0] * rise + body_tc[1] * rise * rise)
         first, second = (float(coefficient) for coefficient in HEAD_TC)
         head = HEAD / (width + HEAD_WIDTH) * self.head * (1 + first * rise + second * rise * rise)
         return body + 2 * head
 
 
-def read_parameter(text: str, name: str, where: str) -> float:
-    """A parameter's typical value, refused when its card shifts it by corner or writes it in any other form."""
+def read_shifted(text: str, name: str, where: str) -> tuple[float, float]:
+    """A parameter's nominal value and its shift at the card's corner, refused in any other form."""
     found = re.findall(rf"^\.param\s+{re.escape(name)}\s*=\s*\{{([^}}]*)\}}", text, re.MULTILINE)
     if len(found) != 1:
         raise ValuesError(f"{where} gives {name} {len(found)} times, not once")
@@ -140,6 +142,14 @@ def read_parameter(text: str, name: str, where: str) -> float:
         nominal, shift = float(match.group(1)), float(match.group(2))
     except ValueError:
         raise garbled from None
+    if not (math.isfinite(nominal) and math.isfinite(shift)):
+        raise garbled
+    return nominal, shift
+
+
+def read_parameter(text: str, name: str, where: str) -> float:
+    """A parameter's typical value, refused when its card shifts it by corner or writes it in any other form."""
+    nominal, shift = read_shifted(text, name, where)
     if shift != 0.0:
         raise ValuesError(f"{where} shifts {name} by {shift:g} at its corner, so it is not the typical card")
     return nominal
