@@ -9,10 +9,90 @@ analog primitives and a multivibrator VFC", sections Design and Budgets, and
 the frequency follows equation (2) of "A Low Power High Sensitivity CMOS
 Multivibrator Based Voltage to Frequency Convertor", section II.A.
 
-Neither block is built at this revision. This page records the rules that
-each must meet when it is built, where the design reviews fixed a rule that
-the plan does not state. Each rule has a row in ``signoff/pending`` until a
-passing bench or check covers it.
+Neither block is built at this revision. This page gives the operating point
+that the sizing script sets, the way the benches measure frequency, and the
+rules that each block must meet where the design reviews fixed a rule that the
+plan does not state. Each rule has a row in ``signoff/pending`` until a passing
+bench or check covers it.
+
+Operating point
+---------------
+
+``python3 -m arrangelib.sizing`` (``make sizing``) sizes the VFC's R1, its
+integrating capacitor and Is1 from the targets in
+``arrangelib/sizing/targets.toml`` and the kit's combined library cards, and
+writes them to ``arrangelib/sizing/sized.toml``, which the schematic reads.
+Before it sizes anything it computes equation (2) at the paper's own point
+(10 uA, 10 kOhm, M = 2, 1 pF, VL = 0.22 V and VH = 0.4 V) for VI = 0.6 to
+1.8 V and compares it with the theoretical column of table 3.1 of the paper,
+extracted into ``tests/fixtures/table_3_1.csv`` by ``make fixture``. The paper
+cuts that column after two decimals (263.88 where the equation gives
+263.888...), so both figures are cut to four significant figures before they
+are compared. The script stops if any row differs.
+
+R1 returns to the follower's node at VY instead of ground, so equation (2)
+holds with Is1 replaced by Is1 - VY/R1. The sizing works in the equation's
+form through that identity. It takes the plan's R1 of 400 kOhm as eight
+0.69 um xhigh_po units and picks the drawable unit length nearest to it. It
+then sets the capacitance on C so that the loop's K at tt is 2.6 MHz/V after
+the comparator delay's share (0.12 of K, between 0.11 and 0.13), and
+subtracts the comparators' gates and the node's own capacitance to leave the
+MIM part. Is1 puts the line through the middle of the 1.1 to 4.2 MHz range.
+The comparators' 44 fF is the feasibility run's figure and the node's 25 fF
+is an estimate. The comparator bench and the extracted vfc will replace both,
+and the sizing is then run again.
+
+The point written at commit 3e3ab9e is as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value at tt, 27 C
+   * - R1
+     - 399.98 kOhm, eight 0.69 x 15.85 um xhigh_po units in series
+   * - MIM part of C
+     - 459.7 fF, two 10.57 x 10.57 um units in one row with no dummies
+   * - C with the comparators' 44 fF and the node's 25 fF
+     - 528.7 fF
+   * - 2 M C (VH - VL)
+     - 0.8459e-12 F.V, with M = 2 and VH - VL = 0.4 V
+   * - Is1
+     - 0.6721 uA, so that Is1 - VY/R1 = -0.4529 uA with VY = 0.45 V
+   * - K
+     - 2.601 MHz/V as the loop runs, 2.956 MHz/V by the equation
+   * - F at VI = 0.6 and 1.8 V
+     - 1.089 and 4.211 MHz
+
+The worst case is taken over res and cap low, typical and high at -40, 27 and
+125 C, with the greatest delay loss and 5 % of other error against the least
+K, and the least loss and 5 % added for the greatest K. The comparators' and
+the node's capacitance are moved with the MIM corner, which overstates their
+spread and keeps both ends on the safe side. Two resistor models are judged.
+The simulated one is what signoff runs, in which ngspice drops the xhigh_po
+body's coefficient. The silicon one applies the card's body coefficient,
+-1.47e-3 - 5e-7 Rs per K and 2.7e-6 per K2 about 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Model
+     - Least K
+     - Greatest K
+   * - simulated
+     - 1.676 MHz/V (res high, cap high, 125 C)
+     - 4.042 MHz/V (res low, cap low, -40 C)
+   * - silicon
+     - 1.724 MHz/V (res high, cap high, -40 C)
+     - 4.182 MHz/V (res low, cap low, 125 C)
+
+Both fit the sensitivity row's 1.5 to 4.5 MHz/V. I_F at VI = 0.6 V stays at
+0.948 uA or more with res high, against the plan's least of 0.5 uA. The first
+plan's point, 2 M C (VH - VL) = 0.96e-12 F.V sized for the equation's K, reads
+1.479 MHz/V at ss_hot once the delay loss is entered, and 1.700 MHz/V without
+it. A test of the sizing keeps that case failing.
 
 Sample-and-hold
 ---------------

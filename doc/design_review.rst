@@ -1,13 +1,14 @@
 Design review
 =============
 
-This table records the findings of the review of the VFC plan and the cases of
-a second review. Each entry gives the failing case, its severity, the fix in the
-plan or the reason there is none, and the test or run that covers it or the step
-of the plan that will add it. At this revision none of these tests exists yet.
-The fixes already built are the mirror generator's low-voltage cascode of
-finding 4 and the separate n-well port of finding 10. The steps are those of
-the plan's order of work.
+These tables record the findings of the review of the VFC plan, those of the
+review of the plan after the feasibility run, and the cases of a second review
+of the sample-and-hold. Each entry gives the failing case, its severity, the
+fix in the plan or the reason there is none, and the test or run that covers
+it or the step of the plan that will add it. The fixes built so far are the
+mirror generator's low-voltage cascode of finding 4, the separate n-well port
+of finding 10, the frequency measurement of findings 2 and 9, and the sizing
+of finding 15. The steps are those of the plan's order of work.
 
 1. Skeleton and first primitives.
 2. Mirror and diff pair, with the ring check.
@@ -197,7 +198,81 @@ to five figures, in an ngspice run that a test of the values check repeats. The 
 kit's coefficient applied to R1 and the window's resistors by temperature, is
 the temperature study of step 4d, listed in ``signoff/pending`` as
 ``study:resistor_coefficient``. R1 is sized in the combined library, where
-eight 0.69 x 17.1 um units give 431.5 kOhm rather than 400 kOhm.
+eight 0.69 x 17.1 um units give 431.5 kOhm. The sizing script therefore draws
+R1 as eight 0.69 x 15.85 um units, 399.98 kOhm by the same hand figures.
+
+Review after the feasibility run
+--------------------------------
+
+After the transistor-level run of the core loop, the plan changed A1 to an
+NMOS-input folded cascode with Miller compensation and a bleed sink, moved the
+window to about 0.8 and 1.2 V, and widened the comparators. One reviewer with
+no part in the plan then checked the revised plan with small ngspice runs of
+single devices, one comparator first stage and one tail mirror. The full loop,
+A1 and the bias block were not simulated. Three faults were shown, and each
+was fixed in the plan with no limit eased. Figures marked estimated are
+arithmetic from the plan's own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - One reference current through one string sets both thresholds, so VL
+       and VH both carry the width's +1.2e-3/K. VL falls to 0.736 V at -40 C
+       (0.70 V with overshoot) and VH rises to 1.341 V at 125 C (estimated).
+       In simulation the lower comparator's tail kept only 83 to 88 % at
+       0.70 V at ff and -40 C, and at 125 C and 1.62 V a pair with 2/0.5
+       loads had a gain of 1 at 1.341 V. Even 16/0.5 loads halved the gain at
+       1.47 V, where the 100 mV rule needs 1.476 V. Raising the whole window
+       only moves the failure to the top.
+     - Blocks every binding row at ff_cold and at the fast hot crossing at
+       1.62 V.
+     - VL is held flat over temperature near 0.85 to 0.9 V, and only the width
+       VH - VL carries the coefficient, for example through a CTAT current at
+       the string's lower tap. The comparators' tail devices are wide and run
+       in weak inversion.
+     - Not built yet. The window bench prints VL, VH and the width at -40, 27
+       and 125 C with VL's drift held, and the comparator bench holds 100 mV
+       of floor and ceiling margin at every corner and at 1.62 and 1.98 V
+       (step 4b). Listed in ``signoff/pending`` as ``benches:window`` and
+       ``benches:comparator``.
+   * - 14
+     - The comparator common-mode bench swept only the tail current. At 125 C
+       and 1.62 V that current stayed flat from 1.1 to 1.376 V while the gain
+       fell from 55 to 1 (simulated with 2/0.5 loads, the input device's
+       drain meeting its source). A comparator that cannot switch at VH
+       passes the bench that places the window.
+     - Blocks the window placement of finding 3.
+     - The ceiling is taken where the small-signal gain halves in a sweep
+       against common mode (or from the delay at the slowest ramp), at the
+       hot corners and 1.62 V. The tail sweep stays for the floor at the cold
+       corners.
+     - Not built yet. The comparator bench runs both sweeps with the real
+       tail mirror (step 4b), listed in ``signoff/pending`` as
+       ``benches:comparator``.
+   * - 15
+     - The plan's first table sized 2 M C (VH - VL) = 0.96e-12 F.V for the
+       equation's K of 2.60 MHz/V. The comparator delay takes 11 to 13 % of
+       that, so the loop runs at 2.27 to 2.35 MHz/V, and the corner factor of
+       0.65 leaves 1.47 to 1.53 MHz/V at ss_hot against 1.5 (estimated). The
+       feasibility run passed only because its MIM was 0.486 pF.
+     - Blocks the sensitivity row at ss_hot.
+     - C is sized for the loop's K, about 0.85e-12 F.V for 2 M C (VH - VL),
+       with C counting the MIM, the comparators' inputs and the node's
+       extracted capacitance. The delay loss and the node's capacitance are
+       lines of their own in the corner budget.
+     - ``tests/test_sizing.py``. The first plan's point reads 1.479 MHz/V at
+       ss_hot with the delay loss entered and 1.700 MHz/V without it, and the
+       test requires the first to fail the row and the second to pass. The
+       sized point gives 0.8459e-12 F.V and a least K of 1.676 MHz/V (res
+       high, cap high, 125 C). The transfer bench at ss_hot on the schematic
+       (step 4c) and on the extracted netlist (step 5) is not built yet.
 
 Second review
 -------------

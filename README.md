@@ -16,9 +16,10 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | resarray (res_xhigh_po units in series, tapped or in parallel, end dummies, own guard ring) | built, eight swept cases |
 | ring check of the sensitive primitives | runs on every swept mirror, diff pair and array |
 | values of the arrays by hand from the combined library's model cards, against a tt simulation at -40, 27 and 125 C | runs on every swept array |
+| sizing of the VFC's operating point, after table 3.1 of the reference paper is reproduced from equation (2) | built, writes arrangelib/sizing/sized.toml |
 | vfc, sample_hold | not built |
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
+What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the operating point and the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
 
 ## Commands
 
@@ -31,6 +32,8 @@ After cloning, with the sign-off lock copied in (`make lock`):
 | `make layout` | checks every case of tests/cases/primitives.toml, then builds them into build/gds and build/spice |
 | `make ring` | runs the ring check on every swept cell whose generator carries its own guard ring |
 | `make values` | compares each swept array's capacitance or resistance by hand with a tt ngspice run of its subcircuit at -40, 27 and 125 C |
+| `make sizing` | reproduces table 3.1 of the reference paper from equation (2), then sizes R1, the integrating capacitor and Is1 and writes arrangelib/sizing/sized.toml |
+| `make fixture` | extracts table 3.1 from the shared copy of the reference paper into tests/fixtures/table_3_1.csv; tests and CI read only the committed file |
 | `make lock` | copies the locked specification beside the project's files |
 
 CI runs .ci/run, which installs what these commands use and calls `make test`.
