@@ -24,9 +24,11 @@ values: layout
 sizing:
 	$(PYTHON) -m arrangelib.sizing
 
-# table 3.1 of the reference paper, as printed, into the committed fixture that tests and CI read
+# table 3.1 of the reference paper, as printed, into the committed fixture that tests and CI read;
+# REFERENCE names the plain-text copy of the paper in the shared folder
 fixture:
-	$(PYTHON) -m arrangelib.sizing.table ../shared/references/multivibrator-vfc-180nm.txt tests/fixtures/table_3_1.csv
+	@[ -n "$(REFERENCE)" ] || { echo "fixture: name the paper's plain-text copy with REFERENCE=FILE" >&2; exit 2; }
+	$(PYTHON) -m arrangelib.sizing.table "$(REFERENCE)" tests/fixtures/table_3_1.csv
 
 signoff: layout
 	signoff run signoff/vfc.toml

@@ -25,7 +25,8 @@ writes them to ``arrangelib/sizing/sized.toml``, which the schematic reads.
 Before it sizes anything it computes equation (2) at the paper's own point
 (10 uA, 10 kOhm, M = 2, 1 pF, VL = 0.22 V and VH = 0.4 V) for VI = 0.6 to
 1.8 V and compares it with the theoretical column of table 3.1 of the paper,
-extracted into ``tests/fixtures/table_3_1.csv`` by ``make fixture``. The paper
+extracted into ``tests/fixtures/table_3_1.csv`` by ``make fixture``
+from the shared plain-text copy of the paper. The paper
 cuts that column after two decimals (263.88 where the equation gives
 263.888...), so both figures are cut to four significant figures before they
 are compared. The script stops if any row differs.

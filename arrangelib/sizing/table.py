@@ -12,7 +12,7 @@ CAPTION = "Table 3.1 Theoretical and obtained output frequencies for VFC"
 HEADER = ("Voltage (V)", "THEORETICAL FREQUENCY (MHZ)", "OBTAINED OUTPUT FREQUENCY (MHZ)")
 COLUMNS = ("voltage_v", "theoretical_mhz", "obtained_mhz")
 VOLTAGES = tuple(f"{Decimal(6 + 2 * step) / 10}" for step in range(7))
-COMMAND = "make fixture"
+COMMAND = "make fixture REFERENCE=FILE"
 FIGURES = 4
 
 

@@ -33,7 +33,7 @@ After cloning, with the sign-off lock copied in (`make lock`):
 | `make ring` | runs the ring check on every swept cell whose generator carries its own guard ring |
 | `make values` | compares each swept array's capacitance or resistance by hand with a tt ngspice run of its subcircuit at -40, 27 and 125 C |
 | `make sizing` | reproduces table 3.1 of the reference paper from equation (2), then sizes R1, the integrating capacitor and Is1 and writes arrangelib/sizing/sized.toml |
-| `make fixture` | extracts table 3.1 from the shared copy of the reference paper into tests/fixtures/table_3_1.csv; tests and CI read only the committed file |
+| `make fixture REFERENCE=FILE` | extracts table 3.1 from FILE, the shared folder's plain-text copy of the reference paper, into tests/fixtures/table_3_1.csv; tests and CI read only the committed file |
 | `make lock` | copies the locked specification beside the project's files |
 
 CI runs .ci/run, which installs what these commands use and calls `make test`.
