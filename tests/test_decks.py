@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+import relaxation
 from arrangelib.build import read_cases
 from arrangelib.checks import values
 from arrangelib.kit import COMBINED_LIBRARY, KitError, check_deck, find_kit
@@ -11,12 +12,14 @@ DECK_SUFFIXES = (".cir", ".sp", ".spice")
 
 
 def written_decks(swept):
-    """Every deck the project writes or keeps: the values check's own, and each committed bench deck."""
+    """Every deck the project writes or keeps: the values check's own, the measurement tests' oscillator,
+    and each committed bench deck."""
     out, _ = swept
     kit = find_kit()
     cases = [(generator, params) for generator, params in read_cases(CASES) if generator in ("caparray", "resarray")]
     figures = values.hand_figures(cases, values.read_coefficients(kit.root / kit.name))
-    decks = {"values": values.deck(figures, cases, out / "spice", kit.spice_library)}
+    decks = {"values": values.deck(figures, cases, out / "spice", kit.spice_library),
+             "relaxation": relaxation.deck(relaxation.transfer_cases())}
     benches = ROOT / "benches"
     for path in sorted(benches.rglob("*")) if benches.exists() else []:
         if path.suffix in DECK_SUFFIXES:
@@ -26,7 +29,7 @@ def written_decks(swept):
 
 def test_every_deck_loads_the_combined_library(swept):
     decks = written_decks(swept)
-    assert "values" in decks
+    assert "values" in decks and "relaxation" in decks
     for name, text in decks.items():
         check_deck(text)
         assert COMBINED_LIBRARY in text, name
