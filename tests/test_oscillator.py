@@ -1,9 +1,16 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
 import relaxation
 from arrangelib.measure import count_frequency, fft_frequency, read_waveform
-from relaxation import CAPACITANCE, DELAY, HIGH, LOW, PERIODS, SETTLE, STEPS_MV, VDD
+from conftest import ROOT
+from relaxation import CAPACITANCE, DELAY, GAIN, HIGH, LOW, OFFSET, PERIODS, SETTLE, STEPS_MV, VDD
 
 LEVEL = VDD / 2
 TOLERANCE = 5e-3
@@ -58,3 +65,107 @@ def test_every_format_of_ngspice_reads_alike(simulated, name, written):
     capacitor = read_waveform(simulated / "formats" / name, "v(c)", written)
     assert np.min(capacitor.value) == pytest.approx(LOW, abs=1e-3)
     assert np.max(capacitor.value) == pytest.approx(HIGH, abs=1e-3)
+
+
+def post(folder, **environment):
+    """Run the transfer bench's post script as signoff does, from the project's root."""
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{VDD:g}"}
+    env |= environment
+    for key in [key for key, value in env.items() if value is None]:
+        del env[key]
+    return subprocess.run([sys.executable, "benches/transfer_post.py"], cwd=ROOT, env=env, capture_output=True,
+                          text=True, timeout=120, stdin=subprocess.DEVNULL)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
+    assert [name for name, _ in found] == ["sensitivity_mhz_per_v", "nonlinearity_pct", "count_fft_diff_pct"]
+    assert all("=" not in line for line in result.stdout.splitlines()[:len(STEPS_MV)])
+    assert len(re.findall(r"^step at VI \d\.\d V: count ", result.stdout, re.MULTILINE)) == len(STEPS_MV)
+    return {name: float(value) for name, value in found}
+
+
+def transfer_by_formula(delay):
+    inputs = np.array(STEPS_MV) / 1000
+    ideal = GAIN * (inputs - OFFSET) / (2 * CAPACITANCE * (HIGH - LOW))
+    frequencies = 1 / (1 / ideal + 4 * delay)
+    slope, intercept = np.linalg.lstsq(np.column_stack([inputs, np.ones_like(inputs)]), frequencies, rcond=None)[0]
+    deviation = np.max(np.abs(frequencies - (slope * inputs + intercept)))
+    return slope, 100 * deviation / (slope * (inputs[-1] - inputs[0]))
+
+
+def test_the_post_script_reads_the_oscillator_without_delay(simulated):
+    found = figures(post(simulated / "plain"))
+    assert found["sensitivity_mhz_per_v"] == pytest.approx(GAIN / (2 * CAPACITANCE * (HIGH - LOW)) / 1e6,
+                                                           rel=TOLERANCE)
+    assert found["nonlinearity_pct"] < 0.01
+    assert found["count_fft_diff_pct"] < 0.1
+
+
+def test_the_post_script_reads_the_oscillator_with_delay(simulated):
+    slope, nonlinearity = transfer_by_formula(DELAY)
+    assert nonlinearity == pytest.approx(1.55, abs=0.01)
+    found = figures(post(simulated / "delayed"))
+    assert found["sensitivity_mhz_per_v"] == pytest.approx(slope / 1e6, rel=TOLERANCE)
+    assert found["nonlinearity_pct"] == pytest.approx(nonlinearity, abs=0.01)
+    assert found["count_fft_diff_pct"] < 0.1
+
+
+@pytest.fixture
+def copied(simulated, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(simulated / "plain", folder)
+    return folder
+
+
+def refused(result, message):
+    assert result.returncode != 0
+    assert not re.search(r"^\w+ = ", result.stdout, re.MULTILINE)
+    assert re.search(message, result.stderr), result.stderr
+
+
+def test_a_missing_step_fails(copied):
+    (copied / "transfer_vi1000.data").unlink()
+    refused(post(copied), "no waveform for VI = 1 V in")
+
+
+def test_an_extra_step_fails(copied):
+    shutil.copy(copied / "transfer_vi1800.data", copied / "transfer_vi2000.data")
+    refused(post(copied), "waveforms for VI = 2 V in .*, which is no step of the bench")
+
+
+def test_a_misnamed_step_fails(copied):
+    (copied / "transfer_vi0600.data").rename(copied / "transfer_vi600.data")
+    refused(post(copied), r"transfer_vi600.data in .* is not named transfer_vi<VI in mV, four digits>.data")
+
+
+@pytest.mark.parametrize("environment, message", [
+    ({"SIGNOFF_VDD": None}, "SIGNOFF_VDD is not set"),
+    ({"SIGNOFF_VDD": "1.8V"}, "SIGNOFF_VDD = '1.8V' is not a number"),
+    ({"SIGNOFF_VDD": "nan"}, "SIGNOFF_VDD = 'nan' is not a supply voltage"),
+    ({"SIGNOFF_VDD": "4.0"}, r"never rises through 2 V \(it spans"),
+    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR is not set"),
+], ids=["no supply", "garbled supply", "nan supply", "level above the wave", "no folder"])
+def test_a_missing_or_wrong_environment_fails(copied, environment, message):
+    refused(post(copied, **environment), message)
+
+
+def test_a_missing_folder_fails(tmp_path):
+    refused(post(tmp_path / "none"), "the run folder .*none does not exist")
+
+
+def test_a_garbled_step_fails(copied):
+    path = copied / "transfer_vi1400.data"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    refused(post(copied), r"transfer_vi1400.data, line 101: '\S+' is not a number")
+
+
+def test_a_step_cut_short_fails(copied):
+    path = copied / "transfer_vi0800.data"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    refused(post(copied), "holds [0-9] rising edges, and 2 settling and 6 measured periods need 9")
