@@ -14,6 +14,10 @@ VDD = 1.8
 GAIN = 2e-6
 OFFSET = 0.2
 
+# For the first period of the equation the current is half as large again, standing for a start-up,
+# so that a measurement that counts the settling periods reads a few percent high.
+KICK = 0.5
+
 # Four delays lengthen the period by 4 % at 1 MHz and 16 % at 4 MHz, so that a period lengthened by two
 # delays alone would miss the tolerance at every step.
 DELAY = 10e-9
@@ -21,8 +25,8 @@ DELAY = 10e-9
 STEPS_MV = tuple(range(600, 1801, 200))
 
 # The first run lasts four periods of the equation at steps of at most T/500, and gives the period
-# between its second and third rising edges. The measured run lasts SETTLE + PERIODS + MARGIN of those
-# periods at steps of at most T/2000.
+# between its third and fourth rising edges, after the raised current. The measured run lasts
+# SETTLE + PERIODS + MARGIN of those periods at steps of at most T/2000.
 FIRST_RUN_PERIODS = 4
 FIRST_RUN_STEPS = 500
 SETTLE = 2
@@ -57,11 +61,11 @@ def ideal_frequency(current: float) -> float:
 def deck(cases: list[Case], formats_after: Case | None = None) -> str:
     """An ngspice deck that runs every case in turn and writes each one's output as a wrdata file.
 
-    The capacitor's current is I while the switch is open and -I while it is closed. The switch closes
-    above HIGH and opens below LOW, and a matched lossless line carries its state to the current's sign
-    after DELAY, or the line's near end does so at once in a case without delay. The output is high while
-    the capacitor discharges. After ``formats_after`` the same run is written once more in each format
-    that the measurement reads.
+    The capacitor's current is I while the switch is open and -I while it is closed, and larger by KICK
+    for one period of the equation from the start. The switch closes above HIGH and opens below LOW, and
+    a matched lossless line carries its state to the current's sign after DELAY, or the line's near end
+    does so at once in a case without delay. The output is high while the capacitor discharges. After
+    ``formats_after`` the same run is written once more in each format that the measurement reads.
     """
     kit = find_kit()
     middle, half = (HIGH + LOW) / 2, (HIGH - LOW) / 2
@@ -69,7 +73,9 @@ def deck(cases: list[Case], formats_after: Case | None = None) -> str:
         "relaxation oscillator for the measurement tests",
         f".lib {kit.spice_library} tt",
         "vin vin 0 dc 1",
-        f"bcharge 0 c i = {GAIN:g}*(v(vin)-{OFFSET:g})*(4*v(sign)-1)",
+        "* the voltage of vkick is the length of the raised current in seconds",
+        "vkick kick 0 dc 0",
+        f"bcharge 0 c i = {GAIN:g}*(v(vin)-{OFFSET:g})*(1+{KICK:g}*u(v(kick)-time))*(4*v(sign)-1)",
         f"c1 c 0 {CAPACITANCE:g}",
         "s1 state 0 c 0 window",
         f".model window sw vt={middle:g} vh={half:g} ron=1 roff=1e12",
@@ -93,13 +99,14 @@ def deck(cases: list[Case], formats_after: Case | None = None) -> str:
         predicted = 1 / ideal_frequency(case.current)
         lines += [
             f"alter vin dc = {case.vi:g}",
+            f"alter vkick dc = {predicted:g}",
             f"alter @efar[gain] = {int(case.delayed)}",
             f"alter @enear[gain] = {int(not case.delayed)}",
             f"tran {predicted / FIRST_RUN_STEPS:g} {FIRST_RUN_PERIODS * predicted:g} 0 "
             f"{predicted / FIRST_RUN_STEPS:g}",
-            f"meas tran edge_two when v(fout)={level:g} rise=2",
             f"meas tran edge_three when v(fout)={level:g} rise=3",
-            "let period = edge_three - edge_two",
+            f"meas tran edge_four when v(fout)={level:g} rise=4",
+            "let period = edge_four - edge_three",
             f"let stop = {SETTLE + PERIODS + MARGIN:g}*period",
             f"let step = period/{STEPS}",
             "tran $&step $&stop 0 $&step",
