@@ -1,6 +1,9 @@
 PYTHON ?= python3
 CASES := tests/cases/primitives.toml
 
+# numpy's fits run in one thread, as every simulation does, so that the core budget holds
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all layout ring values sizing fixture signoff test lock clean
 
 all: signoff

@@ -95,6 +95,68 @@ plan's point, 2 M C (VH - VL) = 0.96e-12 F.V sized for the equation's K, reads
 1.479 MHz/V at ss_hot once the delay loss is entered, and 1.700 MHz/V without
 it. A test of the sizing keeps that case failing.
 
+Frequency measurement
+---------------------
+
+The transfer bench writes one waveform of ``fout`` for each input step, and
+its post script, ``benches/transfer_post.py``, reads them with the code in
+``arrangelib/measure``. Each figure has a function of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - How it is measured
+   * - count frequency
+     - Rising crossings of mid-supply, each placed by linear interpolation
+       between samples. After two settling periods, six whole periods are
+       divided by the time between their first and last edges. A record with
+       too few edges, or one that never crosses mid-supply, fails.
+   * - FFT frequency
+     - The record from the first measured edge to its end is resampled onto a
+       uniform grid of at least 16384 points, its window-weighted mean is
+       removed, and it is Hann windowed and zero padded by 8. A parabola
+       through the logarithms of the peak bin and its two neighbours places the
+       peak.
+   * - ``count_fft_diff_pct``
+     - The magnitude of the FFT frequency's difference from the count, in
+       percent of the count, greatest over the steps.
+   * - ``sensitivity_mhz_per_v``
+     - The least-squares slope of the counted frequencies against VI at 0.6 to
+       1.8 V in 0.2 V steps.
+   * - ``nonlinearity_pct``
+     - The greatest deviation of a step from that line, in percent of the
+       line's span from 0.6 to 1.8 V.
+
+The post script reads ``transfer_vi0600.data`` to ``transfer_vi1800.data``
+from the run folder, each a ``wrdata`` file of time and ``v(fout)``, and takes
+mid-supply from ``SIGNOFF_VDD``. It fails on a missing or extra step and on a
+missing or garbled file, and prints each step's two frequencies in lines that
+signoff does not read as figures. The reader takes ngspice raw files, binary or
+ascii, as well as ``wrdata`` files.
+
+Run lengths come from counts of periods. A short first run gives the period
+from its third and fourth rising edges, and the measured run lasts 9.5 of
+those periods at a step of at most a 2000th of one. The behavioural oscillator
+of the tests runs this way.
+
+The measurement is checked against figures it was not written from. Synthetic
+square waves of 4.0 to 8.0 periods in 0.05 steps read within 0.1 % by both
+methods, and a wave at twice the frequency reads twice it. A behavioural
+relaxation oscillator in ngspice, a current into 1 pF switched between 0.4 and
+0.8 V, reads F = I / (2 C (VH - VL)) within 0.5 % at seven currents, and with a
+fixed 10 ns delay it reads 1 / (1/F0 + 4 td) within 0.5 %. Through the post
+script it gives the slope and nonlinearity that a least-squares fit of the
+exact formula gives. The oscillator lives in ``tests/relaxation.py`` and never
+stands in for a block.
+
+One case misses. On a wave of 30 % duty cycle the FFT frequency is off by up
+to 0.13 % for records of 4.0 to 4.15 periods, because the window leaks the
+strong second harmonic onto the fundamental. The test keeps those lengths as
+expected failures. The VFC's output runs near 50 % duty, where every length
+passes, and the oscillator's records hold 7.5 periods after settling.
+
 Sample-and-hold
 ---------------
 

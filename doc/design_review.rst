@@ -60,8 +60,11 @@ separate ngspice run before the plan was changed. No limit was eased.
      - Each comparator tail is biased by a copy of I_F/M, so the delay scales
        with the period and becomes a gain error (0.29 % nonlinearity in the
        review's loop). The comparators' input capacitance is counted in C.
-     - Comparator delay bench, a behavioural oscillator with fixed delay
-       compared with 1/F0 + 4 td, and the schematic transfer bench (step 4).
+     - The behavioural oscillator of ``tests/test_oscillator.py`` reads
+       1 / (1/F0 + 4 td) within 0.5 % with a fixed 10 ns delay at seven
+       currents, where 1/F0 + 2 td would miss at every one. The comparator
+       delay bench (step 4b) and the schematic transfer bench (step 4c) are
+       not built yet.
    * - 3
      - The first window (VL 0.45 V and VH 0.75 V at 27 C, PTAT) lies above the
        range of a PMOS-input comparator, since pfet_01v8 needs 0.9 to 1.1 V of
@@ -134,8 +137,10 @@ separate ngspice run before the plan was changed. No limit was eased.
      - Risk to the frequency cross-check row.
      - The FFT is zero padded by 8 and the fit is made on log magnitude. Run
        lengths come from the edges of a short first run.
-     - Unit test on square waves of 4.0 to 8.0 periods in 0.05 steps, each
-       within 0.1 % (step 4).
+     - ``tests/test_measure.py``: square waves of 4.0 to 8.0 periods in 0.05
+       steps each read within 0.1 % by both methods. On a 30 % duty wave the
+       FFT misses by up to 0.13 % at 4.0 to 4.15 periods, which the test keeps
+       as expected failures (Design, section Frequency measurement).
    * - 10
      - At VI = 1.8 V the bootstrapped gate reaches about 3.4 V, so a single
        cascode in the turn-off path sees 1.9 to 2.1 V, above 1.98 V. A pfet

@@ -17,6 +17,7 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | ring check of the sensitive primitives | runs on every swept mirror, diff pair and array |
 | values of the arrays by hand from the combined library's model cards, against a tt simulation at -40, 27 and 125 C | runs on every swept array |
 | sizing of the VFC's operating point, after table 3.1 of the reference paper is reproduced from equation (2) | built, writes arrangelib/sizing/sized.toml |
+| frequency measurement (edge count, FFT peak, slope, nonlinearity) and the transfer bench's post script | built, checked against synthetic waves and a behavioural oscillator |
 | vfc, sample_hold | not built |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the operating point and the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
@@ -49,8 +50,8 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 | sky130A under $PDK_ROOT | the only process used |
 | Magic 8.3 | device drawing, and extraction inside signoff |
 | Netgen, KLayout | inside signoff |
-| ngspice 45 | inside signoff, and for the values check, always with the kit's libs.tech/combined/sky130.lib.spice |
-| Python 3.11 with gdstk, numpy and pytest | generators and tests |
+| ngspice 45 | inside signoff, and for the values check and the measurement tests' behavioural oscillator, always with the kit's libs.tech/combined/sky130.lib.spice |
+| Python 3.11 with gdstk, numpy and pytest | generators, sizing, frequency measurement and tests |
 | GNU Make | the commands above |
 
 Built files go to build/ and are never committed.
