@@ -181,7 +181,8 @@ def test_every_target_missing_or_wrong_fails(tmp_path, section, name, value, mes
 
 @pytest.mark.parametrize("section,name,value,message", [
     ("loop", "mirror_ratio", "2.5", "whole number"), ("loop", "delay_loss_most", "1.2", "fraction below 1"),
-    ("loop", "delay_loss", "0.14", "must be below"), ("loop", "input_high_v", "0.5", "must be below"),
+    ("loop", "delay_loss", "0.14", "must be between"), ("loop", "delay_loss", "0.105", "must be between"),
+    ("published", "vh_v", "0.22", "must be below"), ("loop", "input_high_v", "0.5", "must be below"),
     ("resistor", "width_um", "0.7", "not a kit width")])
 def test_targets_out_of_order_fail(tmp_path, section, name, value, message):
     path = tmp_path / "targets.toml"

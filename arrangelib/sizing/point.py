@@ -80,18 +80,16 @@ def read_targets(path: Path) -> dict[str, dict[str, float]]:
 
 
 def check_order(targets: dict[str, dict[str, float]], path) -> None:
-    published, loop = targets["published"], targets["loop"]
-    pairs = [
-        (published["vl_v"], published["vh_v"], "published.vl_v", "published.vh_v"),
-        (loop["input_low_v"], loop["input_high_v"], "loop.input_low_v", "loop.input_high_v"),
-        (loop["frequency_low_mhz"], loop["frequency_high_mhz"], "loop.frequency_low_mhz",
-         "loop.frequency_high_mhz"),
-        (loop["delay_loss_least"], loop["delay_loss"], "loop.delay_loss_least", "loop.delay_loss"),
-        (loop["delay_loss"], loop["delay_loss_most"], "loop.delay_loss", "loop.delay_loss_most"),
-    ]
-    for low, high, low_name, high_name in pairs:
-        if low > high or (low == high and "delay" not in low_name):
-            raise SizingError(f"{path}: {low_name} = {low:g} must be below {high_name} = {high:g}")
+    loop = targets["loop"]
+    ordered = [("published", "vl_v", "vh_v"), ("loop", "input_low_v", "input_high_v"),
+               ("loop", "frequency_low_mhz", "frequency_high_mhz")]
+    for section, low, high in ordered:
+        if not targets[section][low] < targets[section][high]:
+            raise SizingError(f"{path}: {section}.{low} = {targets[section][low]:g} must be below "
+                              f"{section}.{high} = {targets[section][high]:g}")
+    if not loop["delay_loss_least"] <= loop["delay_loss"] <= loop["delay_loss_most"]:
+        raise SizingError(f"{path}: loop.delay_loss = {loop['delay_loss']:g} must be between "
+                          f"loop.delay_loss_least and loop.delay_loss_most")
     for name in ("delay_loss_most", "other_error"):
         if loop[name] >= 1:
             raise SizingError(f"{path}: loop.{name} = {loop[name]:g} must be a fraction below 1")

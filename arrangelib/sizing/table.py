@@ -39,6 +39,14 @@ def decimal(text: str, what: str) -> Decimal:
     return value
 
 
+def row(cells: list[str], where: str) -> Row:
+    if len(cells) != len(COLUMNS):
+        raise TableError(f"{where} has {len(cells)} cells, not {len(COLUMNS)}: {cells!r}")
+    for cell, column in zip(cells, COLUMNS):
+        decimal(cell, f"{where}, {column}")
+    return Row(*cells)
+
+
 def extract(text: str) -> list[Row]:
     """The rows of table 3.1 from the plain-text copy of the paper, between its header line and its caption."""
     lines = text.splitlines()
@@ -55,12 +63,7 @@ def extract(text: str) -> list[Row]:
         line = lines[number]
         if not line.strip():
             continue
-        cells = [cell.strip() for cell in line.split("\t")]
-        if len(cells) != 3:
-            raise TableError(f"line {number + 1} of table 3.1 has {len(cells)} cells, not 3: {line!r}")
-        for cell, column in zip(cells, COLUMNS):
-            decimal(cell, f"line {number + 1}, {column}")
-        rows.append(Row(*cells))
+        rows.append(row([cell.strip() for cell in line.split("\t")], f"table 3.1, line {number + 1}"))
     check_voltages(rows)
     return rows
 
@@ -95,11 +98,7 @@ def read(path: Path) -> list[Row]:
         raise TableError(f"{path} does not start with the columns {', '.join(COLUMNS)}")
     rows = []
     for number, record in enumerate(records[1:], start=2):
-        if len(record) != len(COLUMNS):
-            raise TableError(f"{path}, row {number}: {len(record)} fields, not {len(COLUMNS)}")
-        for cell, column in zip(record, COLUMNS):
-            decimal(cell, f"{path}, row {number}, {column}")
-        rows.append(Row(*record))
+        rows.append(row(record, f"{path}, row {number}"))
     check_voltages(rows)
     return rows
 
