@@ -321,10 +321,7 @@ def extremes(point: Point, passives: Passives, loop: dict[str, float], temperatu
     for res in PASSIVE_CORNERS:
         for cap in PASSIVE_CORNERS:
             for temperature in temperatures:
-                low = point.sensitivity(passives, res, cap, temperature, model, loop["delay_loss_most"],
-                                        -loop["other_error"])
-                high = point.sensitivity(passives, res, cap, temperature, model, loop["delay_loss_least"],
-                                         loop["other_error"])
+                low, high = corner_sensitivity(point, passives, loop, Corner("", res, cap, temperature), model)
                 if least is None or low < least.value:
                     least = Extreme(low, res, cap, temperature)
                 if greatest is None or high > greatest.value:
