@@ -4,12 +4,16 @@ CASES := tests/cases/primitives.toml
 # numpy's fits run in one thread, as every simulation does, so that the core budget holds
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all layout ring values sizing fixture signoff test lock clean
+.PHONY: all layout blocks ring values sizing fixture signoff test lock clean
 
 all: signoff
 
 layout:
 	$(PYTHON) -m arrangelib.build $(CASES) --out build
+
+# each block's subcircuit, written from its instance-and-net table in arrangelib/blocks
+blocks:
+	$(PYTHON) -m arrangelib.blocks --out build
 
 # every swept cell whose generator carries its own ring, each checked in its own GDS
 ring: layout
@@ -33,10 +37,10 @@ fixture:
 	@[ -n "$(REFERENCE)" ] || { echo "fixture: name the paper's plain-text copy with REFERENCE=FILE" >&2; exit 2; }
 	$(PYTHON) -m arrangelib.sizing.table "$(REFERENCE)" tests/fixtures/table_3_1.csv
 
-signoff: layout
+signoff: layout blocks
 	signoff run signoff/vfc.toml
 
-test: layout
+test: layout blocks
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory ring
 	$(MAKE) --no-print-directory values
