@@ -185,3 +185,67 @@ def test_a_block_that_holds_itself_is_refused(folder):
     write(folder, "second", 'ports = ["vss"]\n[[instance]]\nname = "inner"\nblock = "first"\nnets = {vss = "vss"}\n')
     with pytest.raises(BlockError, match="holds itself through"):
         subcircuit("first", stand_in, folder, SIZED)
+
+
+DECK = """operating point
+vvin vin 0 1.0
+xunder inp inn out bias vdd 0 pair
+{begin}
+old probes
+{end}
+.end
+"""
+
+
+def kit_devices(generator, params):
+    """A generator's subcircuit with kit transistors in it: one dummy, and a device for each drain port."""
+    circuit = stand_in(generator, params)
+    kind = f"{params.get('polarity', 'nfet')}_01v8"
+    rail = circuit.ports[-1]
+    circuit.mos(kind, rail, rail, rail, rail, 1.0, 1.0)
+    for port in circuit.ports[:-1]:
+        if port.startswith(("d", "out")):
+            circuit.mos(kind, port, "g", rail, rail, 1.0, 1.0)
+    return circuit
+
+
+def probed(folder, deck=None):
+    from arrangelib.blocks import headroom
+    text = (deck or DECK).format(begin=headroom.BEGIN, end=headroom.END)
+    return headroom.rewrite(text, kit_devices, folder, SIZED)
+
+
+def test_the_headroom_probes_cover_every_device_but_dummies(folder):
+    text = probed(folder)
+    assert "old probes" not in text and text.endswith(".end\n")
+    assert "@m.xunder.xpair.xmn2.msky130_fd_pr__nfet_01v8[vdsat]" in text
+    assert "@m.xunder.xload.xmp3.msky130_fd_pr__pfet_01v8[vds]" in text
+    assert ".xmn1." not in text and ".xmp1." not in text
+    # two drains of the pair, two of the load and two of the tail, at each point
+    assert text.count("echo \"headroom vi0600") == 6 and text.count("echo \"headroom vi1800") == 6
+    assert "compose heads_vi0600 values h1 h2 h3 h4 h5 h6" in text
+    assert "print least_headroom_mv" in text
+
+
+def test_a_device_meant_to_be_in_triode_is_left_out_of_the_least_there_only(folder):
+    write(folder, "pair", PAIR.replace('name = "load"', 'name = "load"\ntriode = ["vi1800"]'))
+    text = probed(folder)
+    vi0600, vi1800 = text.split("alter vvin dc=1.8")
+    assert "compose heads_vi0600 values h1 h2 h3 h4 h5 h6" in vi0600
+    assert "compose heads_vi1800 values h1 h2 h5 h6" in vi1800
+    assert vi1800.count("(meant to be in triode)") == 2 and "(meant to be in triode)" not in vi0600
+
+
+@pytest.mark.parametrize("triode", ['["vi1200"]', '"vi1800"'])
+def test_an_unknown_triode_point_is_refused(folder, triode):
+    write(folder, "pair", PAIR.replace('name = "load"', f'name = "load"\ntriode = {triode}'))
+    with pytest.raises(BlockError, match="triode must list points of vi0600, vi1800"):
+        probed(folder)
+
+
+def test_a_deck_without_a_probe_part_or_a_block_is_refused(folder):
+    from arrangelib.blocks import headroom
+    with pytest.raises(BlockError, match="has no probe part"):
+        headroom.rewrite(DECK.format(begin="", end=""), kit_devices, folder, SIZED)
+    with pytest.raises(BlockError, match="holds no transistor"):
+        probed(folder, DECK.replace("pair\n", "bandgap\n"))

@@ -10,7 +10,10 @@ from ..spice import Subcircuit
 
 FOLDER = Path(__file__).resolve().parent
 SIZED = FOLDER.parent / "sizing" / "sized.toml"
-INSTANCE_KEYS = ("name", "cell", "block", "nets")
+INSTANCE_KEYS = ("name", "cell", "block", "nets", "triode")
+
+# the input voltages at which the operating-point bench reads every device
+POINTS = {"vi0600": 0.6, "vi1800": 1.8}
 
 # Every p-tap ring lies in the one substrate, so a port that a primitive ties to its ring's p-tap must be
 # the block's vss. An n-tap ring closes an n-well of its own, so a pfet cell's vdd may go to any net.
@@ -28,6 +31,7 @@ class Instance:
     params: dict
     nets: dict
     block: bool
+    triode: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -103,6 +107,9 @@ def check_block(name: str, data: dict, sized: dict) -> Block:
             raise BlockError(f"{where}: nets must be a table of port = \"net\"")
         if ("cell" in entry) == ("block" in entry):
             raise BlockError(f"{where}: give either cell (a generator) or block (another block), not both or neither")
+        triode = entry.get("triode", [])
+        if not isinstance(triode, list) or any(point not in POINTS for point in triode):
+            raise BlockError(f"{where}: triode must list points of {', '.join(POINTS)}, not {triode!r}")
         params = {key: _sized_value(value, sized, f"{where}: {key}")
                   for key, value in entry.items() if key not in INSTANCE_KEYS}
         if "block" in entry:
@@ -110,7 +117,7 @@ def check_block(name: str, data: dict, sized: dict) -> Block:
                 raise BlockError(f"{where}: an instance of a block takes no parameters, not {sorted(params)}")
             if entry["block"] == name:
                 raise BlockError(f"{where}: a block cannot hold itself")
-            instances.append(Instance(label, entry["block"], {}, dict(nets), True))
+            instances.append(Instance(label, entry["block"], {}, dict(nets), True, tuple(triode)))
             continue
         cell = entry["cell"]
         if cell not in GENERATORS:
@@ -119,7 +126,7 @@ def check_block(name: str, data: dict, sized: dict) -> Block:
             checked = GENERATORS[cell].check(params)
         except ParameterError as error:
             raise BlockError(f"{where}: {error}") from None
-        instances.append(Instance(label, cell, checked, dict(nets), False))
+        instances.append(Instance(label, cell, checked, dict(nets), False, tuple(triode)))
     return Block(name, tuple(ports), tuple(instances))
 
 

@@ -1,0 +1,140 @@
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import FOLDER, POINTS, BlockError, read_block, read_sized
+
+BEGIN = "* probes written by python3 -m arrangelib.blocks.headroom from the block tables; do not edit below"
+END = "* end of probes"
+SOURCE = "vvin"
+KIT_MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np]fet_\w+)\s", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Device:
+    path: str
+    kind: str
+    triode: tuple
+
+
+def top_instances(deck: str) -> list[tuple[str, str]]:
+    """The deck's own instances of blocks, as (instance, block), from the part above the probes."""
+    found = []
+    for line in deck.split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and not line.startswith("*"):
+            found.append((words[0].lower(), words[-1]))
+    return found
+
+
+def devices_of(block_name: str, path: str, circuits, folder: Path, sized: dict, triode: tuple = ()) -> list[Device]:
+    """Every kit transistor under a block, named as ngspice names it, with the points where it is meant to be
+    in triode. A dummy, whose drain, gate and source share one net, carries no current and is left out."""
+    block = read_block(block_name, folder, sized)
+    found = []
+    for instance in block.instances:
+        where = f"{path}.x{instance.name.lower()}"
+        meant = tuple(sorted(set(triode) | set(instance.triode)))
+        if instance.block:
+            found += devices_of(instance.cell, where, circuits, folder, sized, meant)
+            continue
+        for line in circuits(instance.cell, instance.params).lines:
+            match = KIT_MOS.match(line)
+            if match is None:
+                continue
+            name, drain, gate, source, _, kind = match.groups()
+            if drain == gate == source:
+                continue
+            found.append(Device(f"{where}.{name.lower()}.msky130_fd_pr__{kind.lower()}", kind.lower(), meant))
+    return found
+
+
+def probes(devices: list[Device]) -> str:
+    """The deck's control part: at each point, |Vds| - |Vdsat| of every device, the least of those not meant
+    to be in triode printed in mV, and every device's figure echoed with its name for reading."""
+    if not devices:
+        raise BlockError("the operating-point deck holds no transistor of a block")
+    lines = [BEGIN, ".control"]
+    for point, volts in POINTS.items():
+        lines += [f"alter {SOURCE} dc={volts:g}", "op"]
+        names = []
+        for number, device in enumerate(devices, 1):
+            probe = f"@m{device.path}"
+            variable = f"h{number}"
+            lines.append(f"let {variable} = 1000 * (abs({probe}[vds]) - abs({probe}[vdsat]))")
+            lines.append(f"echo \"headroom {point} $&{variable} mV {device.path}"
+                         f"{' (meant to be in triode)' if point in device.triode else ''}\"")
+            if point not in device.triode:
+                names.append(variable)
+        if not names:
+            raise BlockError(f"at {point} every device is meant to be in triode, so nothing is held")
+        lines.append(f"compose heads_{point} values {' '.join(names)}")
+        lines.append(f"let least_{point}_mv = vecmin(heads_{point})")
+        lines.append(f"print least_{point}_mv")
+        lines.append(f"set least_{point} = \"$&least_{point}_mv\"")
+    # Each op makes a plot of its own, so the points' figures are carried to the last one as variables.
+    kept = []
+    for point in POINTS:
+        lines.append(f"let kept_{point} = $least_{point}")
+        kept.append(f"kept_{point}")
+    lines += [f"compose leasts values {' '.join(kept)}", "let least_headroom_mv = vecmin(leasts)",
+              "print least_headroom_mv", ".endc", END]
+    return "\n".join(lines) + "\n"
+
+
+def rewrite(deck: str, circuits, folder: Path = FOLDER, sized: dict | None = None) -> str:
+    """The deck with its probe part written afresh from the block tables."""
+    sized = read_sized() if sized is None else sized
+    head, begin, rest = deck.partition(BEGIN)
+    if not begin or END not in rest:
+        raise BlockError(f"the deck has no probe part between '{BEGIN}' and '{END}'")
+    tail = rest.split(END, 1)[1]
+    found = []
+    for instance, block in top_instances(head):
+        if (Path(folder) / f"{block}.toml").exists():
+            found += devices_of(block, f".{instance}", circuits, folder, sized)
+    return head + probes(found) + tail.lstrip("\n")
+
+
+def main(argv: list[str] | None = None) -> int:
+    from ..build import one_line
+    from ..devices import DeviceCache
+    from ..kit import find_kit
+    from ..primitives import GENERATORS
+
+    parser = argparse.ArgumentParser(prog="python3 -m arrangelib.blocks.headroom")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--check", action="store_true", help="fail if the committed probes differ from the tables")
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    arguments = parser.parse_args(argv)
+    try:
+        devices = DeviceCache(arguments.out / "devices", find_kit())
+        built = {}
+
+        def circuits(generator, params):
+            cell = GENERATORS[generator].cell_name(**params)
+            if cell not in built:
+                built[cell] = GENERATORS[generator].build(devices, **params)[1]
+            return built[cell]
+
+        text = arguments.deck.read_text()
+        fresh = rewrite(text, circuits)
+        if arguments.check:
+            if fresh != text:
+                print(f"error: {arguments.deck} is out of date; run python3 -m arrangelib.blocks.headroom "
+                      f"{arguments.deck}", file=sys.stderr)
+                return 1
+            return 0
+        arguments.deck.write_text(fresh)
+    except Exception as error:
+        print(f"error: {one_line(error)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
