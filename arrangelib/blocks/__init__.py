@@ -58,7 +58,9 @@ def read_block(name: str, folder: Path = FOLDER, sized: dict | None = None) -> B
 
 
 def _sized_value(value, sized: dict, where: str):
-    """A parameter given as {sized = "table.key"} takes that entry of the sizing file."""
+    """A parameter given as {sized = "table.key"} takes that entry of the sizing file, also inside a list."""
+    if isinstance(value, list):
+        return [_sized_value(item, sized, where) for item in value]
     if not isinstance(value, dict):
         return value
     if set(value) != {"sized"} or not isinstance(value["sized"], str):
