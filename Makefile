@@ -4,7 +4,7 @@ CASES := tests/cases/primitives.toml
 # numpy's fits run in one thread, as every simulation does, so that the core budget holds
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all layout blocks ring values sizing fixture signoff test lock clean
+.PHONY: all layout blocks probes ring values sizing fixture signoff test lock clean
 
 all: signoff
 
@@ -14,6 +14,11 @@ layout:
 # each block's subcircuit, written from its instance-and-net table in arrangelib/blocks
 blocks:
 	$(PYTHON) -m arrangelib.blocks --out build
+	$(PYTHON) -m arrangelib.blocks.headroom benches/operating_point.sp --check
+
+# the operating-point bench's probes, written afresh after a block table changes
+probes:
+	$(PYTHON) -m arrangelib.blocks.headroom benches/operating_point.sp
 
 # every swept cell whose generator carries its own ring, each checked in its own GDS
 ring: layout

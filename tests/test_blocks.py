@@ -2,8 +2,9 @@ import tomllib
 
 import pytest
 
-from arrangelib.blocks import BlockError, check_block, read_block, subcircuit
+from arrangelib.blocks import FOLDER, BlockError, block_names, check_block, read_block, subcircuit
 from arrangelib.primitives import GENERATORS
+from arrangelib.primitives.caparray import top_ports
 from arrangelib.spice import Subcircuit
 
 SIZED = {"resarray": {"width": 0.69, "length": 15.85, "units": 8}, "point": {"mirror_ratio": 2}}
@@ -64,6 +65,11 @@ def stand_in(generator, params):
         ports.append("vss" if params["polarity"] == "nfet" else "vdd")
     elif generator == "resarray":
         ports = ["a", "b"] + [f"tap{tap}" for tap in params["taps"]] + ["vss"]
+    elif generator == "tgate":
+        ports = {"tgate": ["a", "b", "en", "en_b"], "inverter": ["a", "y"], "nor2": ["a", "b", "y"]}[params["wiring"]]
+        ports = ports + ["well" if params["well"] else "vdd", "vss"]
+    elif generator == "caparray":
+        ports = top_ports(len(params["groups"]) or 1) + ["bot", "vss"]
     else:
         raise AssertionError(generator)
     circuit = Subcircuit(name, ports)
@@ -81,6 +87,16 @@ def folder(tmp_path):
 def write(folder, name, text):
     (folder / f"{name}.toml").write_text(text)
     return name
+
+
+def test_the_vfc_blocks_are_committed():
+    assert {"bias", "window", "comparator", "amplifier", "vtoi"} <= set(block_names())
+
+
+@pytest.mark.parametrize("name", block_names())
+def test_every_committed_block_is_wired_within_its_cells(name):
+    text = subcircuit(name, stand_in, FOLDER).text()
+    assert f".subckt {name} " in text and " m=" not in text.lower()
 
 
 def test_a_block_is_written_from_its_table(folder):
@@ -249,3 +265,39 @@ def test_a_deck_without_a_probe_part_or_a_block_is_refused(folder):
         headroom.rewrite(DECK.format(begin="", end=""), kit_devices, folder, SIZED)
     with pytest.raises(BlockError, match="holds no transistor"):
         probed(folder, DECK.replace("pair\n", "bandgap\n"))
+
+
+def test_a_net_meant_to_be_at_a_rail_marks_the_branch_that_drives_it(folder):
+    write(folder, "pair", PAIR.replace('ports = ["inp"', 'triode = {out = ["vi0600", "vi1800"]}\nports = ["inp"'))
+    text = probed(folder)
+    marked = {line.split()[-6] for line in text.split("\n") if line.endswith("(meant to be in triode)\"")}
+    # the pair's and the load's devices on out, at each point, and nothing on mirror or the tail
+    assert marked == {".xunder.xpair.xmn2.msky130_fd_pr__nfet_01v8", ".xunder.xload.xmp3.msky130_fd_pr__pfet_01v8"}
+
+
+def test_a_cascode_branch_is_marked_through_its_upper_device():
+    from arrangelib.blocks.headroom import branch_nets
+    lines = ["XMN1 mid2 g vss vss sky130_fd_pr__nfet_01v8 L=1 W=1",
+             "XMN2 d1 vcas mid2 vss sky130_fd_pr__nfet_01v8 L=1 W=1",
+             "XMN3 d0 g vss vss sky130_fd_pr__nfet_01v8 L=1 W=1"]
+    assert branch_nets(lines) == {"XMN1": "d1", "XMN2": "d1", "XMN3": "d0"}
+
+
+@pytest.mark.parametrize("table, message", [
+    ('triode = {out = ["vi1200"]}', "triode must be a table"),
+    ('triode = ["out"]', "triode must be a table"),
+    ('triode = {nowhere = ["vi0600"]}', r"names nets \['nowhere'\]"),
+])
+def test_a_bad_triode_table_is_refused(folder, table, message):
+    write(folder, "pair", PAIR.replace('ports = ["inp"', f'{table}\nports = ["inp"'))
+    with pytest.raises(BlockError, match=message):
+        read_block("pair", folder, SIZED)
+
+
+def test_each_point_runs_the_analysis_the_deck_names(folder):
+    deck = DECK.replace("vvin vin 0 1.0", "vvin vin 0 1.0\n* each point runs: tran 10n 6u uic")
+    text = probed(folder, deck)
+    assert text.count("tran 10n 6u uic") == 3 and "\nop\n" not in text
+    assert "\nop\n" in probed(folder)
+    with pytest.raises(BlockError, match="more than once"):
+        probed(folder, deck.replace("* each", "* each point runs: op\n* each"))

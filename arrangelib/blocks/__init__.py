@@ -39,6 +39,7 @@ class Block:
     name: str
     ports: tuple
     instances: tuple
+    triode: dict = None
 
 
 def block_names(folder: Path = FOLDER) -> list[str]:
@@ -81,9 +82,14 @@ def _sized_value(value, sized: dict, where: str):
 
 def check_block(name: str, data: dict, sized: dict) -> Block:
     """The block's ports and instances, each instance's parameters checked against its generator."""
-    unknown = sorted(set(data) - {"ports", "instance"})
+    unknown = sorted(set(data) - {"ports", "instance", "triode"})
     if unknown:
-        raise BlockError(f"block {name}: unknown key {unknown[0]!r}; a block has ports and [[instance]]")
+        raise BlockError(f"block {name}: unknown key {unknown[0]!r}; a block has ports, [[instance]] and triode")
+    nets_in_triode = data.get("triode", {})
+    if not isinstance(nets_in_triode, dict) or any(
+            not isinstance(points, list) or any(point not in POINTS for point in points)
+            for points in nets_in_triode.values()):
+        raise BlockError(f"block {name}: triode must be a table of net = [points of {', '.join(POINTS)}]")
     ports = data.get("ports")
     if not isinstance(ports, list) or not ports or not all(isinstance(port, str) and port for port in ports):
         raise BlockError(f"block {name}: ports must be a list of net names")
@@ -129,7 +135,11 @@ def check_block(name: str, data: dict, sized: dict) -> Block:
         except ParameterError as error:
             raise BlockError(f"{where}: {error}") from None
         instances.append(Instance(label, cell, checked, dict(nets), False, tuple(triode)))
-    return Block(name, tuple(ports), tuple(instances))
+    used = {net for instance in instances for net in instance.nets.values()}
+    stray = sorted(set(nets_in_triode) - used)
+    if stray:
+        raise BlockError(f"block {name}: triode names nets {stray} that no instance reaches")
+    return Block(name, tuple(ports), tuple(instances), {net: tuple(points) for net, points in nets_in_triode.items()})
 
 
 def cell_name(instance: Instance) -> str:

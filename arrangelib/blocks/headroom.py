@@ -31,9 +31,18 @@ def top_instances(deck: str) -> list[tuple[str, str]]:
     return found
 
 
+def branch_nets(lines: list[str]) -> dict[str, str]:
+    """The net each transistor's branch drives: its drain, or for the lower device of a cascode, the drain of the
+    device standing on it."""
+    parsed = [match.groups() for match in map(KIT_MOS.match, lines) if match]
+    above = {source: drain for _, drain, _, source, _, _ in parsed}
+    return {name: above.get(drain, drain) for name, drain, _, _, _, _ in parsed}
+
+
 def devices_of(block_name: str, path: str, circuits, folder: Path, sized: dict, triode: tuple = ()) -> list[Device]:
     """Every kit transistor under a block, named as ngspice names it, with the points where it is meant to be
-    in triode. A dummy, whose drain, gate and source share one net, carries no current and is left out."""
+    in triode: those of its instance, and those of the block net its branch drives. A dummy, whose drain, gate
+    and source share one net, carries no current and is left out."""
     block = read_block(block_name, folder, sized)
     found = []
     for instance in block.instances:
@@ -42,25 +51,37 @@ def devices_of(block_name: str, path: str, circuits, folder: Path, sized: dict, 
         if instance.block:
             found += devices_of(instance.cell, where, circuits, folder, sized, meant)
             continue
-        for line in circuits(instance.cell, instance.params).lines:
+        lines = circuits(instance.cell, instance.params).lines
+        branches = branch_nets(lines)
+        for line in lines:
             match = KIT_MOS.match(line)
             if match is None:
                 continue
             name, drain, gate, source, _, kind = match.groups()
             if drain == gate == source:
                 continue
-            found.append(Device(f"{where}.{name.lower()}.msky130_fd_pr__{kind.lower()}", kind.lower(), meant))
+            net = instance.nets.get(branches[name])
+            points = tuple(sorted(set(meant) | set((block.triode or {}).get(net, ()))))
+            found.append(Device(f"{where}.{name.lower()}.msky130_fd_pr__{kind.lower()}", kind.lower(), points))
     return found
 
 
-def probes(devices: list[Device]) -> str:
+def analysis(deck: str) -> str:
+    """The analysis that each point runs, from a line '* each point runs: ...' of the deck; op by default."""
+    found = re.findall(r"^\*\s*each point runs:\s*(\S.*?)\s*$", deck, re.MULTILINE)
+    if len(found) > 1:
+        raise BlockError("the deck names the analysis of each point more than once")
+    return found[0] if found else "op"
+
+
+def probes(devices: list[Device], command: str = "op") -> str:
     """The deck's control part: at each point, |Vds| - |Vdsat| of every device, the least of those not meant
     to be in triode printed in mV, and every device's figure echoed with its name for reading."""
     if not devices:
         raise BlockError("the operating-point deck holds no transistor of a block")
     lines = [BEGIN, ".control"]
     for point, volts in POINTS.items():
-        lines += [f"alter {SOURCE} dc={volts:g}", "op"]
+        lines += [f"alter {SOURCE} dc={volts:g}", command]
         names = []
         for number, device in enumerate(devices, 1):
             probe = f"@m{device.path}"
@@ -97,7 +118,7 @@ def rewrite(deck: str, circuits, folder: Path = FOLDER, sized: dict | None = Non
     for instance, block in top_instances(head):
         if (Path(folder) / f"{block}.toml").exists():
             found += devices_of(block, f".{instance}", circuits, folder, sized)
-    return head + probes(found) + tail.lstrip("\n")
+    return head + probes(found, analysis(head)) + tail.lstrip("\n")
 
 
 def main(argv: list[str] | None = None) -> int:
