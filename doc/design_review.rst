@@ -63,8 +63,9 @@ separate ngspice run before the plan was changed. No limit was eased.
      - The behavioural oscillator of ``tests/test_oscillator.py`` reads
        1 / (1/F0 + 4 td) within 0.5 % with a fixed 10 ns delay at seven
        currents, where 1/F0 + 2 td would miss at every one. The comparator
-       delay bench (step 4b) and the schematic transfer bench (step 4c) are
-       not built yet.
+       delay bench (step 4b) holds the delay at each threshold under 0.093 of
+       the half period at every corner and supply. The schematic transfer
+       bench (step 4c) is not built yet.
    * - 3
      - The first window (VL 0.45 V and VH 0.75 V at 27 C, PTAT) lies above the
        range of a PMOS-input comparator, since pfet_01v8 needs 0.9 to 1.1 V of
@@ -75,8 +76,9 @@ separate ngspice run before the plan was changed. No limit was eased.
      - The window is placed from a DC sweep of each comparator's tail current
        against common-mode input. It keeps 100 mV of margin, overshoot
        included, at every corner and at 1.62 and 1.98 V.
-     - Comparator common-mode bench at the three corners and both supplies
-       (step 4).
+     - The comparator bench (step 4b) holds the floor margin at every
+       corner and at 1.62, 1.8 and 1.98 V on the schematic. At the crossing
+       ss, -40 C it is 74 mV, listed as ``case:comparator_floor_cold``.
    * - 4
      - Stacked-diode cascode mirrors need 2.1 to 2.8 V for PMOS and 1.3 to
        1.6 V for NMOS. At 1.8 V the charging mirror passes only nanoamps and
@@ -91,7 +93,9 @@ separate ngspice run before the plan was changed. No limit was eased.
        mirror_pfet_r1x1x3_w2_l0p5_d1_cascode and
        mirror_nfet_r2x3x3_w1_l0p5_d2_cascode_gate pass drc, lvs and pex with
        it, and a test checks that every cascode's source is its own mirror
-       device's drain. No bench has yet measured their headroom.
+       device's drain. The operating-point bench (step 4b) measures every
+       device of the blocks. Its least headroom misses 50 mV at each corner,
+       listed as ``vfc:spec:operating_point_headroom/schematic``.
    * - 5
      - The capacitor starts from 0 V. At ss_hot and VI = 0.6 V the first charge
        to VH takes 1.6 to 2.2 us after the bias is up, so the first steady
@@ -160,7 +164,9 @@ separate ngspice run before the plan was changed. No limit was eased.
        -40 C, Vsg of 0.94 V and Vgs of 0.51 V leave an overlap from about 0.61
        to 0.76 V.
      - A1 bench, with loop gain and offset against VI, at the corners and the
-       slow cold crossing (step 4).
+       slow cold crossing (step 4). Built in step 4b with A1's pair at 80/1
+       um in weak inversion. At ss, -40 C and 1.62 V the A1 of commit
+       76464d2 held X within 0.004 mV of VI at VI = 0.6 V.
    * - 12
      - The first V-to-I stage returned R1 to VDD and subtracted a replica, so
        full scale depended on two matched resistors and two op-amps.
@@ -242,11 +248,11 @@ arithmetic from the plan's own numbers.
        VH - VL carries the coefficient, for example through a CTAT current at
        the string's lower tap. The comparators' tail devices are wide and run
        in weak inversion.
-     - Not built yet. The window bench prints VL, VH and the width at -40, 27
-       and 125 C with VL's drift held, and the comparator bench holds 100 mV
-       of floor and ceiling margin at every corner and at 1.62 and 1.98 V
-       (step 4b). Listed in ``signoff/pending`` as ``benches:window`` and
-       ``benches:comparator``.
+     - The window bench prints VL, VH and the width at -40, 27 and 125 C and
+       holds VL's drift within 10 mV, and the comparator bench holds 100 mV
+       of floor and ceiling margin at every corner and at 1.62 and 1.98 V on
+       the schematic (step 4b). The floor margin at the crossing ss, -40 C
+       is 74 mV, listed as ``case:comparator_floor_cold``.
    * - 14
      - The comparator common-mode bench swept only the tail current. At 125 C
        and 1.62 V that current stayed flat from 1.1 to 1.376 V while the gain
@@ -258,9 +264,9 @@ arithmetic from the plan's own numbers.
        against common mode (or from the delay at the slowest ramp), at the
        hot corners and 1.62 V. The tail sweep stays for the floor at the cold
        corners.
-     - Not built yet. The comparator bench runs both sweeps with the real
-       tail mirror (step 4b), listed in ``signoff/pending`` as
-       ``benches:comparator``.
+     - The comparator bench runs both sweeps with the real tail mirror
+       (step 4b). The gain did not halve below the supply at any corner or
+       supply that was run, so the ceiling is the supply there.
    * - 15
      - The plan's first table sized 2 M C (VH - VL) = 0.96e-12 F.V for the
        equation's K of 2.60 MHz/V. The comparator delay takes 11 to 13 % of

@@ -18,9 +18,11 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | values of the arrays by hand from the combined library's model cards, against a tt simulation at -40, 27 and 125 C | runs on every swept array |
 | sizing of the VFC's operating point, after table 3.1 of the reference paper is reproduced from equation (2) | built, writes arrangelib/sizing/sized.toml |
 | frequency measurement (edge count, FFT peak, slope, nonlinearity) and the transfer bench's post script | built, checked against synthetic waves and a behavioural oscillator |
+| schematic blocks bias, window, comparator, amplifier and vtoi, written from instance-and-net tables of primitive cells | built as schematics, each with a design bench held by the project's own rows at every corner; layouts not placed yet |
+| operating-point bench over the blocks, its probes written from the tables | built |
 | vfc, sample_hold | not built |
 
-What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the operating point and the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
+What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the operating point, the schematic blocks with their benches and figures, and the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
 
 ## Commands
 
@@ -29,8 +31,10 @@ After cloning, with the sign-off lock copied in (`make lock`):
 | Command | What it does |
 | --- | --- |
 | `make signoff` | builds every layout and netlist from source, then runs `signoff run signoff/vfc.toml` |
-| `make test` | builds every layout, runs the unit tests, the ring check and the values check, then the same sign-off |
+| `make test` | builds every layout and block, runs the unit tests, the ring check and the values check, then the same sign-off |
 | `make layout` | checks every case of tests/cases/primitives.toml, then builds them into build/gds and build/spice |
+| `make blocks` | writes each block's subcircuit from its table in arrangelib/blocks into build/spice, and checks that the operating-point bench's probes are current |
+| `make probes` | writes the operating-point bench's probes afresh from the block tables |
 | `make ring` | runs the ring check on every swept cell whose generator carries its own guard ring |
 | `make values` | compares each swept array's capacitance or resistance by hand with a tt ngspice run of its subcircuit at -40, 27 and 125 C |
 | `make sizing` | reproduces table 3.1 of the reference paper from equation (2), then sizes R1, the integrating capacitor and Is1 and writes arrangelib/sizing/sized.toml |
