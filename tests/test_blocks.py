@@ -301,3 +301,47 @@ def test_each_point_runs_the_analysis_the_deck_names(folder):
     assert "\nop\n" in probed(folder)
     with pytest.raises(BlockError, match="more than once"):
         probed(folder, deck.replace("* each", "* each point runs: op\n* each"))
+
+
+MIRROR = """
+ports = ["reference", "output", "vss"]
+
+[[instance]]
+name = "mirror"
+cell = "mirror"
+polarity = "nfet"
+w = 4.0
+l = 1.0
+ratios = [2, 1]
+nets = {d0 = "reference", d1 = "output", vss = "vss"}
+"""
+
+
+def test_the_least_headroom_is_the_least_device_in_either_order(tmp_path, device_cache, swept):
+    # The output device has less headroom than the diode at 0.6 V and more at 1.8 V, so each point
+    # finds its least at the other end of the probe list.
+    import relaxation
+    from arrangelib.blocks import headroom
+    from arrangelib.kit import find_kit
+    write(tmp_path, "pair", MIRROR)
+    circuits = lambda generator, params: GENERATORS[generator].build(device_cache, **params)[1]
+    text = subcircuit("pair", circuits, tmp_path, SIZED).text()
+    deck = (f"headroom order\n.lib {find_kit().spice_library} tt\n{text}"
+            "iref 0 reference 20u\nvvin output 0 1.0\nxunder reference output 0 pair\n"
+            f"{headroom.BEGIN}\n{headroom.END}\n.end\n")
+    printed = relaxation.run(tmp_path, headroom.rewrite(deck, circuits, tmp_path, SIZED))
+    figures = {}
+    for line in printed.splitlines():
+        words = line.split()
+        if words[:1] == ["headroom"]:
+            figures.setdefault(words[1], []).append(float(words[2]))
+    least = {name: float(value) for name, value in
+             (line.replace(" ", "").split("=") for line in printed.splitlines() if line.startswith("least_"))}
+    # the mirror row puts the output unit between the diode's two
+    low, high = figures["vi0600"], figures["vi1800"]
+    output = low[1]
+    assert output < min(low[0], low[2]) and least["least_vi0600_mv"] == pytest.approx(output, abs=1e-3)
+    assert high[1] > max(high[0], high[2]) and least["least_vi1800_mv"] == pytest.approx(high[0], abs=1e-3)
+    assert least["least_headroom_mv"] == pytest.approx(output, abs=1e-3)
+    # 0.6 V less the output device's saturation voltage, within what a factor of two would move
+    assert 350 < output < 600
