@@ -9,11 +9,12 @@ analog primitives and a multivibrator VFC", sections Design and Budgets, and
 the frequency follows equation (2) of "A Low Power High Sensitivity CMOS
 Multivibrator Based Voltage to Frequency Convertor", section II.A.
 
-Neither block is built at this revision. This page gives the operating point
-that the sizing script sets, the way the benches measure frequency, and the
-rules that each block must meet where the design reviews fixed a rule that the
-plan does not state. Each rule has a row in ``signoff/pending`` until a passing
-bench or check covers it.
+Neither the VFC nor the sample-and-hold is assembled at this revision. This
+page gives the operating point that the sizing script sets, the schematic
+blocks that the VFC will be assembled from and their design benches, the way
+the benches measure frequency, and the rules that each block must meet where
+the design reviews fixed a rule that the plan does not state. Each rule has a
+row in ``signoff/pending`` until a passing bench or check covers it.
 
 Operating point
 ---------------
@@ -94,6 +95,567 @@ Both fit the sensitivity row's 1.5 to 4.5 MHz/V. I_F at VI = 0.6 V stays at
 plan's point, 2 M C (VH - VL) = 0.96e-12 F.V sized for the equation's K, reads
 1.479 MHz/V at ss_hot once the delay loss is entered, and 1.700 MHz/V without
 it. A test of the sizing keeps that case failing.
+
+Blocks
+------
+
+The VFC is assembled from five schematic blocks, each an instance-and-net
+table in ``arrangelib/blocks``. Every instance of a table is a cell of one of
+the primitive generators with its parameters, or another block. ``make
+blocks`` (``python3 -m arrangelib.blocks``) builds each instance's cell and
+writes the block's subcircuit to ``build/spice``. The layout of a later step is
+placed from the same tables, so the two cannot drift apart. No kit device, no
+ideal element and no ``m=`` appears in a block. A parameter may name an entry
+of the sizing file, as R1 does, so that a change of the operating point reaches
+the schematic without retyping.
+
+The builder refuses a table whose instance leaves a port of its cell
+unconnected or names one the cell lacks, a net that reaches a single pin, a
+port that reaches no instance, and a cell's p-tap port on any net but vss,
+since every p-tap ring lies in the one substrate. A pfet cell's vdd port
+carries its n-well, sources and ring, and may go to any net. A device whose
+source sits on neither rail is a diff pair cell with both halves joined.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Block
+     - Function
+     - Ports
+   * - bias
+     - PTAT core, start-up, bias-good, cascode gate voltages, the PTAT and
+       CTAT lines of the window, and two 0.5 uA outputs
+     - bias_amplifier, bias_follower, ncas, pcas, bias_good, ptat, ctat, vdd,
+       vss
+   * - window
+     - VL flat over temperature, VH - VL of 0.4 V at 27 C rising with
+       temperature
+     - vl, vh, ptat, ctat, pcas, vdd, vss
+   * - comparator
+     - two-stage comparator, tail from three units of the I_F/M it is fed
+     - inp, inn, out, bias, vdd, vss
+   * - amplifier
+     - A1, M7, the Miller capacitor and the bleed at X
+     - vin, sense, x, gate, bias, pbias, ncas, pcas, vdd, vss
+   * - vtoi
+     - the amplifier block, R1, the flipped voltage follower with its
+       replica, Is1 and the 1/M copy of I_F
+     - vin, sense, x, y, gate, output, bias, ncas, pcas, vdd, vss
+
+In the VFC, ``sense`` joins ``x`` at R1's end. The amplifier bench breaks the
+loop there. The V-to-I stage takes Is1 from A1's pfet line, so the bias
+block's ``bias_follower`` output has no consumer yet. The operating-point
+bench stands it on a diode voltage.
+
+Bias
+~~~~
+
+The core is a cascoded beta multiplier. A diode of two nfet units of 4/3 um
+and a device of sixteen such units share one gate, and the larger one's source
+sits on a 139.7 kOhm xhigh_po resistor (two 0.35 x 9.5 um units), so that the
+core current is the pair's delta-Vgs over that resistor, a PTAT current. The
+larger device is a diff pair cell with both halves joined, which keeps both
+halves of the 1:8 ratio in nfets. Both sides are cascoded, the nfets on ncas
+and the pfet mirror of 3/3 um units on pcas. The core's cascode is four joined 4/3 um units. Without the cascodes the drain of
+the larger device moved the core by 7 %/V of supply.
+
+A CTAT line carries a pfet's Vsg over 5.27 MOhm of xhigh_po (eight 0.35 x
+90 um units), taken as the difference of a PTAT sink and the diode's share of it. A self-biased Vgs/R loop
+does not fit under 1.62 V with the pfet's threshold of 1.0 to 1.2 V. ncas is
+the Vgs of a 0.5/8 um nfet on 0.25 uA of PTAT current, about 0.735 V at tt.
+pcas is the Vsg of a 0.5/7 um pfet on the CTAT current, about VDD - 1.24 V.
+The cascodes of the pfet mirror that splits off the CTAT current take a second
+level, ``pcas_core``, one resistor unit's drop of the CTAT current below pcas,
+because that mirror's diode runs at the CTAT line's full Vsg. The core and
+CTAT pfets stay on pcas, so that their lower devices sit at the Vds of the
+window's feeds that copy them.
+
+A 0.5/3 um nfet pulls the PTAT line, pcas and the ready node down while the
+start-up sense node is high. A 0.5/20 um pfet holds that node high, and a copy
+of the core current pulls it low once the core runs. The start-up device then
+carries at most 0.03 nA. Bias-good is the NOR of the sense node and the
+inverse of ready, where ready means that a copy of the CTAT line outweighs a
+small copy of the core. A 3 x 3 um MIM unit holds ready low during the supply
+ramp. The two outputs are PTAT and source 0.5 uA at tt into each consumer's
+own diode.
+
+The block draws about 2.9 uA at tt, against 3 uA in the budget, and about
+3.7 uA at 125 C.
+
+Window
+~~~~~~
+
+One tapped xhigh_po array of 23 units of 0.35 x 10.08 um runs from VH through
+VL, at the twelfth tap, to vss. Cascoded pfet feeds on pcas drive it, two 3/3 um PTAT
+units and one 6/3 um CTAT unit into VH, and three more CTAT units into VL. The width
+is then the string current above VL times the upper part of the string, and VL
+is the whole current times the lower part. Both currents are voltages over
+xhigh_po resistors, so the sheet resistance and its temperature coefficient
+cancel in both thresholds, and the CTAT share holds VL flat while the width
+rises. The outputs drive only gates. The window draws 1.08 uA at tt, against
+1 uA in the budget.
+
+Comparator
+~~~~~~~~~~
+
+An nfet pair of eight 3/0.35 um units a side in the ABBA over BAAB pattern
+(8.4 um2 a side) works into a pfet mirror load of three 0.42/1 um units a side, whose higher
+threshold at the least width keeps them out of triode at ss, 125 C and full
+scale.
+An nfet follower of 1.2/0.35 um drives the load's gates from the diode side, so that the
+pair's drains stay about 0.3 V under vdd. A plain pfet diode needs 0.90 V of
+Vsg at tt and 1.06 V at ss, -40 C, and would cost the pair its gain between
+1.1 and 1.4 V of common mode at 1.62 V. A matched follower shifts the first
+stage's output to a two-unit pfet against a one-unit sink, and two inverters
+square the output. The second stage's pfet units match the load's. The tail mirror uses 8/4 um units with ratios 1, 3, 1, 1
+and 1 for the diode, the tail, the two followers and the second stage. The
+long units are chosen because channel-length modulation, not the saturation
+voltage, sets the floor: at ss, -40 C the current of a 6/2 unit falls 5 % at
+0.156 V of Vds, and of an 8/4 unit at 0.12 V.
+
+Each comparator draws 6 I_F/M from vdd, about 12 uA at VI = 1.8 V.
+
+A1 and the V-to-I stage
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A1 is an nfet-input folded cascode in weak inversion. Its pair has eight 10/1
+um units a side with 0.75 uA in the tail, twice the plan's 40/1, which gives
+the tail sink 20 to 25 mV more headroom at VI = 0.6 V when cold. Two pfet
+sources of 0.69 uA, 2.5/2 um units, fold the pair's currents into pfet cascodes on pcas and a
+cascoded nfet mirror load of 4/4 um units on ncas. The bias input of 0.5 uA enters a diode of
+two 2/2 um units, whose copies give the tail, the pfet line (brought out as
+``pbias``) and the 1 uA bleed at X. M7 is four 5/0.5 um pfet units. The Miller
+capacitor, two 11 x 11 um MIM units (0.497 pF) from M7's gate to X with the
+bottom plate on X, has a 0.69 x 16 um xhigh_po resistor of about 50 kOhm in
+series, which moves M7's right-half-plane zero into the left half plane.
+
+The V-to-I stage adds R1 (eight 0.69 x 15.85 um units, from the sizing file)
+from X to Y and the flipped voltage follower. Its input device, a joined 16/1
+um pair, has its source on Y and its drain on Q. Q is fed by Is1, a cascoded
+pfet source of four 2.5/2 um units from ``pbias``. The sink and the
+1/M copy are one mirror cell with ratios 2 and 1 of 2/8 um units and the gate
+on Q, so the sink carries I_F at Y and the copy sinks I_F/M at ``output``. A
+64/1 um nfet cascode on the copy, gated by the follower's gate, keeps the
+copy's drain within tens of mV of Y. Without it the copy ratio fell by 2.2 %
+over VI at ss_hot. The follower's gate comes from a replica, a copy of the
+input device on a diode of eight 4/1 um units at Is1, which puts VY at 0.474 V
+at tt.
+
+Design benches
+~~~~~~~~~~~~~~
+
+Each block has a bench under ``benches``, listed as a ``[[bench]]`` in
+``signoff/vfc.toml`` with the block as a cell whose layout is still empty.
+The project's own ``[[spec]]`` rows hold their figures at every corner of the
+lock. Until the blocks have layouts, signoff judges each row on the schematic
+(the ``ROW/schematic`` item), and the row itself stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - What it does
+   * - comparator
+     - Two comparators at the tails that VI = 0.6 and 1.8 V give. A DC sweep
+       with the inputs 10 mV apart gives the floor, the lowest common mode
+       at which the tail stays within 5 % of its mid-range value. Low-frequency
+       gain against common mode gives the ceiling, where the gain has halved.
+       Ramps of (I_F/M)/C through each threshold give the delays, as a
+       fraction of the half period C (VH - VL)/(I_F/M). The margins subtract
+       VL less the overshoot from the floor, and the ceiling from VH plus the
+       overshoot. The window is a stand-in of VL = 0.87 V and a width of
+       0.4 (1 + 1.2e-3 (T - 27)) V, which the window bench's VL of 0.864 to
+       0.874 V matches. Rows at 1.62, 1.8 and 1.98 V.
+   * - amplifier
+     - vtoi with an ideal 0.5 uA bias, ncas of 0.9 V and pcas of VDD - 1.35 V,
+       the loop broken at ``sense`` by a 1 GH inductor with a 1 F injection
+       capacitor. Loop gain, unity-gain frequency and phase margin at VI =
+       0.6 and 1.2 V and 100 mV under the top step, since at VI = VDD M7 is
+       fully on and the loop saturates by design. X - VI, Y and the output
+       current at 0.6, 1.2 and 1.8 V.
+   * - window
+     - The bias and window blocks powered up by a 1 us ramp. VL, VH and the
+       width at the corner's temperature, VL's drift and the width's slope
+       from runs at -40, 27 and 125 C, the change of VH and of the width
+       over 1.62 to 1.98 V, and the cascoded feeds' margin at 1.62 V.
+   * - bias
+     - The bias and window blocks powered up by ramps of 1 us and 100 us. The
+       time from the end of the fast ramp to bias-good, the supply at which
+       bias-good rises on the slow ramp, every output current against
+       0.5 uA x T/300 K, and the start-up device's current once the core runs.
+   * - operating_point
+     - bias, window, vtoi and two comparators together, each comparator with
+       its inputs joined at its threshold and fed a copy of the 1/M output.
+       ``|Vds| - |Vdsat|`` of every device at VI = 0.6 and 1.8 V, printed
+       for each device in the log, and the least of those not meant to be in
+       triode as the figure.
+
+The operating-point bench's probes are written from the block tables by
+``python3 -m arrangelib.blocks.headroom`` (``make probes``), and ``make
+blocks`` fails when the committed probes differ from the tables. A dummy is
+left out. An instance marked ``triode`` in its table, or a device whose
+branch drives a net that the table's ``triode`` entry names, is printed but
+not held at the points listed. Those are M7 and the A1 branch that drives
+its gate at VI = 1.8 V, and at both points the comparators' second stages and
+inverters and the bias block's start-up sense, ready detector and bias-good
+logic. Each point powers the blocks up from 0 V and reads the devices at the
+end of the run, because a plain operating point can land where the xhigh_po
+body expression overflows. At tt the last point of that run gives the same
+least headroom as an operating point, 7.9499 mV.
+
+Figures at the lock corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from ``signoff run signoff/vfc.toml --only spec`` at
+commit 5e9999e, on the schematics. The comparator rows run at 1.62, 1.8 and
+1.98 V, the others at the corner's supply. Delay fractions are of the half
+period. ``bias_settle`` is a stretch row, printed and not held.
+
+.. list-table:: comparator bench
+   :header-rows: 1
+
+   * - Row
+     - tt, 1.62
+     - tt, 1.8
+     - tt, 1.98
+     - ss_hot, 1.62
+     - ss_hot, 1.8
+     - ss_hot, 1.98
+     - ff_cold, 1.62
+     - ff_cold, 1.8
+     - ff_cold, 1.98
+   * - comparator_floor_margin (mV)
+     - 124
+     - 127.6
+     - 131.3
+     - 154
+     - 158.6
+     - 163.2
+     - 105
+     - 108.7
+     - 111.4
+   * - comparator_ceiling_margin (mV)
+     - 314.6
+     - 496.9
+     - 677.8
+     - 264
+     - 446.3
+     - 627.2
+     - 349.1
+     - 531.3
+     - 712.1
+   * - comparator_delay_high_slow (fraction)
+     - 0.06681
+     - 0.06421
+     - 0.06163
+     - 0.06247
+     - 0.05969
+     - 0.05729
+     - 0.06869
+     - 0.0661
+     - 0.06403
+   * - comparator_delay_high_fast (fraction)
+     - 0.08859
+     - 0.08266
+     - 0.08059
+     - 0.08712
+     - 0.08208
+     - 0.08003
+     - 0.08981
+     - 0.08386
+     - 0.08181
+   * - comparator_delay_low_slow (fraction)
+     - 0.06941
+     - 0.0668
+     - 0.06421
+     - 0.06486
+     - 0.06176
+     - 0.0595
+     - 0.07146
+     - 0.06875
+     - 0.06661
+   * - comparator_delay_low_fast (fraction)
+     - 0.09063
+     - 0.0866
+     - 0.08276
+     - 0.09006
+     - 0.08599
+     - 0.08208
+     - 0.09276
+     - 0.08781
+     - 0.08573
+   * - comparator_input_capacitance (fF)
+     - 
+     - 39.71
+     - 
+     - 
+     - 38.26
+     - 
+     - 
+     - 41.24
+     - 
+
+
+.. list-table:: amplifier bench
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - amplifier_loop_gain (dB)
+     - 107.2
+     - 94.42
+     - 107.9
+   * - amplifier_unity_gain (MHz)
+     - 2.418
+     - 1.714
+     - 3.261
+   * - amplifier_phase_margin (degrees)
+     - 56.57
+     - 60.31
+     - 50.45
+   * - amplifier_offset (mV)
+     - 2.312
+     - 2.439
+     - 2.252
+   * - amplifier_offset_change (mV)
+     - 2.325
+     - 2.471
+     - 2.259
+   * - amplifier_m7_drop (mV)
+     - 2.312
+     - 2.439
+     - 2.252
+   * - amplifier_follower_change (mV)
+     - 1.292
+     - 1.297
+     - 1.363
+   * - amplifier_current_nonlinearity (% of span)
+     - 0.08472
+     - 0.07711
+     - 0.07846
+
+
+.. list-table:: window bench
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - window_vl (V)
+     - 0.8679
+     - 0.8591
+     - 0.8767
+   * - window_vl_room (V)
+     - 0.868
+     - 0.8677
+     - 0.8698
+   * - window_vh (V)
+     - 1.274
+     - 1.313
+     - 1.253
+   * - window_width (V)
+     - 0.4057
+     - 0.454
+     - 0.3764
+   * - window_width_error (%)
+     - 1.419
+     - 1.561
+     - 2.328
+   * - window_vl_drift (mV)
+     - 8.458
+     - 9.551
+     - 7.051
+   * - window_width_slope (1/K)
+     - 0.001205
+     - 0.001192
+     - 0.00122
+   * - window_vh_line (%/V)
+     - 0.102
+     - 0.1046
+     - 0.1307
+   * - window_width_line (%/V)
+     - 0.1236
+     - 0.1593
+     - 0.155
+   * - window_cascode (mV)
+     - 128.7
+     - 46.86
+     - 172.7
+
+
+.. list-table:: bias bench
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - bias_good_fast (us)
+     - 0.1472
+     - 0.1596
+     - 0.501
+   * - bias_good_slow (V)
+     - 1.099
+     - 0.9506
+     - 1.224
+   * - bias_settle (us)
+     - 1.204
+     - 1.406
+     - 1.828
+   * - bias_current (%)
+     - 1.438
+     - -13.5
+     - 24.84
+   * - bias_startup_off (nA)
+     - 0.0001398
+     - 0.01246
+     - 9.645e-07
+
+
+.. list-table:: operating_point bench
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - operating_point_headroom (mV)
+     - 70.54
+     - 56.84
+     - 54.8
+
+
+
+Crossings and supplies
+~~~~~~~~~~~~~~~~~~~~~~
+
+The crossings were run once by hand at commit 5e9999e, outside CI, with
+``signoff sim --schematic`` and ``--at``: ss at -40 C with the high passives
+(``--corner ss_hot --at temp=-40``), ff at 125 C with the low passives
+(``--corner ff_cold --at temp=125``), and the lock corners at 1.62 and 1.98 V
+(``--at vdd=1.62,1.98``). signoff sim takes one ``--at``, so the ff, 125 C
+crossing ran at 1.8 V except in the comparator bench, whose rows sweep the
+supply themselves.
+
+.. list-table:: each bench's worst figure at the crossings
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - ss, -40 C
+     - ff, 125 C
+   * - comparator floor margin
+     - 71.2 mV at 1.8 V, 67.2 mV at 1.62 V (missed)
+     - 196.9 mV at 1.62 V
+   * - comparator ceiling margin
+     - 346.9 mV at 1.62 V
+     - 268.1 mV at 1.62 V
+   * - comparator delay fraction, fast ramp
+     - 0.0999 at VL and 0.0960 at VH at 1.62 V, 0.0936 at VL at 1.8 V
+       (missed)
+     - 0.0801 at 1.62 V
+   * - comparator input
+     - 40.4 fF
+     - 39.1 fF
+   * - A1 loop gain, unity gain, phase margin
+     - the operating point at VI = 1.2 V lands on a false state with Y at
+       -0.65 V (missed)
+     - 86.7 dB, 1.87 MHz, 55.7 degrees
+   * - VL, VH, width
+     - 0.877, 1.251, 0.3744 V
+     - 0.866, 1.324, 0.4584 V
+   * - width error, VH line, width line
+     - +1.78 %, 0.15 %/V, 0.17 %/V
+     - +2.55 %, 0.14 %/V, 0.23 %/V
+   * - window feeds' cascode margin at 1.62 V
+     - 198 mV
+     - 33 mV
+   * - bias-good after a 1 us ramp
+     - 0.77 us (missed)
+     - 0.08 us
+   * - supply at which bias-good rises on a 100 us ramp
+     - 1.23 V (missed)
+     - 0.90 V (missed)
+   * - output current against 0.5 uA x T/300 K
+     - -9.1 %
+     - +18.4 %
+   * - least headroom of the operating-point bench
+     - 40.7 mV (missed)
+     - 35.6 mV (missed)
+
+At 1.62 and 1.98 V at the lock corners the window bench holds every row.
+Bias-good comes 0.91 to 0.95 us after the ramp at 1.62 V and within 0.07 us at
+1.98 V. The amplifier bench's operating point lands on false states, with
+nodes below ground, at tt at 1.62 and 1.98 V and at ff_cold at 1.62 V, and
+small changes to the tables move which points fail, so its DC method is not
+robust. The lock corners at 1.8 V pass. The operating-point bench holds
+58 to 72 mV at 1.98 V at tt and ff_cold and 29 mV at ss_hot. At 1.62 V it
+still applies VI = 1.8 V, above the supply, so its VI = 1.8 V figures there
+mean nothing, and at VI = 0.6 V it holds 47 to 68 mV.
+
+
+Hand checks
+~~~~~~~~~~~
+
+Each bench has one figure worked by hand at tt, 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 56 22
+
+   * - Figure
+     - Hand calculation
+     - Simulated
+   * - bias core current
+     - n Ut ln 8 / R = 1.3 x 25.85 mV x 2.079 / 139.7 kOhm = 69.9 mV /
+       139.7 kOhm = 0.501 uA
+     - 69.77 mV, 0.4994 uA
+   * - window width
+     - half the core's delta-Vgs times R_w / R_core plus a pfet Vsg of
+       1.0765 V times R_w / R_c, with R_w = 876.1 kOhm and R_c = 5.19 MOhm:
+       0.2188 + 0.1817 = 0.4005 V; the slope 0.73 mV/K of the PTAT part less
+       0.27 mV/K of the Vsg part, 1.15e-3/K
+     - 0.4004 V, 1.24e-3/K
+   * - comparator delay, rising through VH on the 0.99 mV/ns ramp
+     - the first stage's output slews 0.278 V on a current that grows as
+       gm S t, with gm 19.9 uA/V and about 14 fF on the node:
+       sqrt(2 x 14 fF x 0.278 V / (19.9 uA/V x 0.99 mV/ns)) = 20 ns, and the
+       follower moves 12 fF by 0.278 V on 0.524 uA, about 6 ns, partly
+       overlapping, so about 25 ns
+     - 25.5 ns
+   * - A1 unity-gain frequency at VI = 1.2 V
+     - gm1 / (2 pi Cc) with gm1 = 0.375 uA / (1.4 x 25.85 mV) = 10.4 uA/V
+       and Cc = 0.497 pF: 3.32 MHz
+     - 3.17 MHz, at commit 76464d2
+
+The node capacitances of the delay check are estimates from the devices'
+geometry, not read from the model. The delay check was run at commit
+e8cfa74, the window's at 1b29fbc and the unity-gain check at 76464d2, each
+before the headroom changes of 6be2e14 to ec74a56 widened A1's load and pfet
+units, the comparator's loads and followers and the window's CTAT feed. Those
+changes moved the unity-gain frequency at tt from 2.55 to 2.42 MHz at VI =
+0.6 V, the delay fractions by up to 0.005, and the width by up to 1.6 %.
+
+Open points
+~~~~~~~~~~~
+
+What the blocks miss is listed in ``signoff/pending``. Bias-good comes
+0.501 us after a 1 us ramp at ff_cold, 1 ns past the start-up budget, and on a
+100 us ramp it rises at about 1 V of supply, since it watches the core and not
+the supply. At the crossing ss, -40 C the comparator's floor margin and the
+operating-point headroom miss. The comparator's input capacitance is 38 to
+41 fF against the 22 fF that the sizing assumed, and the sizing is run again
+when the VFC is assembled. No bias line meets the 0.3 us start-up line of the
+budget, which the preset's speed-up is to serve. The mismatch of the reference
+and the comparators is estimated by hand only. Several rows pass by little at
+ff_cold: the lower comparator's fast delay (0.0928 against 0.093), the output
+current (24.8 % against 25 %) and the floor margin at 1.62 V (105 mV).
 
 Frequency measurement
 ---------------------
