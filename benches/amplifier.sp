@@ -1,5 +1,5 @@
 amplifier bench: A1 with M7, R1 and the follower in the loop, loop gain, phase margin and X - VI offset against VI
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/spice/vtoi.spice
 
 .param vdd = 1.8

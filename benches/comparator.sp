@@ -1,5 +1,5 @@
 comparator bench: tail floor, gain ceiling, delay at both thresholds and input capacitance
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/spice/comparator.spice
 
 * operating point from arrangelib/sizing/sized.toml at tt

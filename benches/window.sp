@@ -1,5 +1,5 @@
 window thresholds over temperature and supply
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/spice/bias.spice
 .include ../build/spice/window.spice
 .param vdd=1.8

@@ -250,7 +250,9 @@ Each block has a bench under ``benches``, listed as a ``[[bench]]`` in
 The project's own ``[[spec]]`` rows hold their figures at every corner of the
 lock. Until the blocks have layouts, signoff judges each row on the schematic
 (the ``ROW/schematic`` item), and the row itself stands in
-``signoff/pending``.
+``signoff/pending``. Each deck names the kit's combined library by its path
+under ``PDK_ROOT``, and signoff puts the corner's models in its place, so the
+decks are run through ``signoff sim`` or ``signoff run``.
 
 .. list-table::
    :header-rows: 1
