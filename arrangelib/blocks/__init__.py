@@ -169,6 +169,24 @@ def check_nets(block: Block, circuits: dict) -> None:
         raise BlockError(f"block {block.name}: nets {single} reach a single pin")
 
 
+def cell_builder(devices, out: Path | None = None):
+    """A function (generator, params) -> the cell's subcircuit, each cell built once and, given out, written
+    there beside the swept cells for the layout to come."""
+    from ..build import write_cell
+    built = {}
+
+    def build_cell(generator: str, params: dict):
+        cell = GENERATORS[generator].cell_name(**params)
+        if cell not in built:
+            layout, circuit = GENERATORS[generator].build(devices, **params)
+            if out is not None:
+                write_cell(out, layout, circuit)
+            built[cell] = circuit
+        return built[cell]
+
+    return build_cell
+
+
 def subcircuit(name: str, build_cell, folder: Path = FOLDER, sized: dict | None = None,
                within: tuple = ()) -> Subcircuit:
     """The block's subcircuit, its instances' cells made by build_cell(generator, params) -> Subcircuit."""

@@ -4,11 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from ..build import _write, one_line, write_cell
+from ..build import _write, one_line
 from ..devices import DeviceCache
 from ..kit import find_kit
-from ..primitives import GENERATORS
-from . import FOLDER, block_names, subcircuit
+from . import FOLDER, block_names, cell_builder, subcircuit
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -23,17 +22,7 @@ def main(argv: list[str] | None = None) -> int:
             raise ValueError(f"no block in {arguments.folder}")
         devices = DeviceCache(arguments.out / "devices", find_kit())
         devices.remove_leftovers()
-        built = {}
-
-        # each primitive cell is built once, and written beside the swept cells for the layout to come
-        def build_cell(generator: str, params: dict):
-            cell = GENERATORS[generator].cell_name(**params)
-            if cell not in built:
-                layout, circuit = GENERATORS[generator].build(devices, **params)
-                write_cell(arguments.out, layout, circuit)
-                built[cell] = circuit
-            return built[cell]
-
+        build_cell = cell_builder(devices, arguments.out)
         circuits = [subcircuit(name, build_cell, arguments.folder) for name in names]
         (arguments.out / "spice").mkdir(parents=True, exist_ok=True)
         for circuit in circuits:

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import FOLDER, POINTS, BlockError, read_block, read_sized
+from . import FOLDER, POINTS, BlockError, cell_builder, read_block, read_sized
 
 BEGIN = "* probes written by python3 -m arrangelib.blocks.headroom from the block tables; do not edit below"
 END = "* end of probes"
@@ -125,7 +125,6 @@ def main(argv: list[str] | None = None) -> int:
     from ..build import one_line
     from ..devices import DeviceCache
     from ..kit import find_kit
-    from ..primitives import GENERATORS
 
     parser = argparse.ArgumentParser(prog="python3 -m arrangelib.blocks.headroom")
     parser.add_argument("deck", type=Path)
@@ -133,15 +132,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", type=Path, default=Path("build"))
     arguments = parser.parse_args(argv)
     try:
-        devices = DeviceCache(arguments.out / "devices", find_kit())
-        built = {}
-
-        def circuits(generator, params):
-            cell = GENERATORS[generator].cell_name(**params)
-            if cell not in built:
-                built[cell] = GENERATORS[generator].build(devices, **params)[1]
-            return built[cell]
-
+        circuits = cell_builder(DeviceCache(arguments.out / "devices", find_kit()))
         text = arguments.deck.read_text()
         fresh = rewrite(text, circuits)
         if arguments.check:
