@@ -305,8 +305,8 @@ its gate at VI = 1.8 V, and at both points the comparators' second stages and
 inverters and the bias block's start-up sense, ready detector and bias-good
 logic. Each point powers the blocks up from 0 V and reads the devices at the
 end of the run, because a plain operating point can land where the xhigh_po
-body expression overflows. At tt the last point of that run gives the same
-least headroom as an operating point, 7.9499 mV.
+body expression overflows. At tt, at commit b9e7adf, the last point of that run
+gave the same least headroom as an operating point, 7.9499 mV.
 
 Figures at the lock corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
