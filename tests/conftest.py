@@ -4,6 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from arrangelib.blocks import cell_builder
 from arrangelib.build import build_cell, read_cases
 from arrangelib.devices import DeviceCache
 from arrangelib.kit import CUTS, LAYERS
@@ -73,6 +74,12 @@ class MetalNets:
 @pytest.fixture(scope="session")
 def device_cache():
     return DeviceCache(BUILD / "devices")
+
+
+@pytest.fixture(scope="session")
+def block_cells(device_cache):
+    """The block tables' cells, each built once from the device cache for every test that writes a block."""
+    return cell_builder(device_cache)
 
 
 @pytest.fixture(scope="session")

@@ -317,19 +317,18 @@ nets = {d0 = "reference", d1 = "output", vss = "vss"}
 """
 
 
-def test_the_least_headroom_is_the_least_device_in_either_order(tmp_path, device_cache, swept):
+def test_the_least_headroom_is_the_least_device_in_either_order(tmp_path, block_cells, swept):
     # The output device has less headroom than the diode at 0.6 V and more at 1.8 V, so each point
     # finds its least at the other end of the probe list.
     import relaxation
     from arrangelib.blocks import headroom
     from arrangelib.kit import find_kit
     write(tmp_path, "pair", MIRROR)
-    circuits = lambda generator, params: GENERATORS[generator].build(device_cache, **params)[1]
-    text = subcircuit("pair", circuits, tmp_path, SIZED).text()
+    text = subcircuit("pair", block_cells, tmp_path, SIZED).text()
     deck = (f"headroom order\n.lib {find_kit().spice_library} tt\n{text}"
             "iref 0 reference 20u\nvvin output 0 1.0\nxunder reference output 0 pair\n"
             f"{headroom.BEGIN}\n{headroom.END}\n.end\n")
-    printed = relaxation.run(tmp_path, headroom.rewrite(deck, circuits, tmp_path, SIZED))
+    printed = relaxation.run(tmp_path, headroom.rewrite(deck, block_cells, tmp_path, SIZED))
     figures = {}
     for line in printed.splitlines():
         words = line.split()

@@ -13,17 +13,9 @@ CONFIG = ROOT / "signoff" / "vfc.toml"
 
 
 @pytest.fixture(scope="module")
-def built(device_cache):
+def built(block_cells):
     """vtoi and every cell below it, the primitives drawn from the device cache that make layout fills."""
-    cells = {}
-
-    def build_cell(generator, params):
-        name = GENERATORS[generator].cell_name(**params)
-        if name not in cells:
-            cells[name] = GENERATORS[generator].build(device_cache, **params)[1]
-        return cells[name]
-
-    return subcircuit("vtoi", build_cell)
+    return subcircuit("vtoi", block_cells)
 
 
 def bodies(text):

@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from arrangelib.blocks import read_block, read_sized, subcircuit
-from arrangelib.primitives import GENERATORS, generator_for
+from arrangelib.primitives import generator_for
 from conftest import ROOT
 
 DECK = ROOT / "benches" / "comparator.sp"
@@ -12,11 +12,8 @@ PORTS = ["inp", "inn", "out", "bias", "vdd", "vss"]
 
 
 @pytest.fixture(scope="module")
-def comparator(device_cache):
-    def build_cell(generator, params):
-        return GENERATORS[generator].build(device_cache, **params)[1]
-
-    return subcircuit("comparator", build_cell)
+def comparator(block_cells):
+    return subcircuit("comparator", block_cells)
 
 
 def instances(block):

@@ -3,23 +3,15 @@ import re
 import pytest
 
 from arrangelib.blocks import BlockError, check_block, read_block, read_sized, subcircuit
-from arrangelib.primitives import GENERATORS, generator_for
+from arrangelib.primitives import generator_for
 
 BIAS_PORTS = ("bias_amplifier", "bias_follower", "ncas", "pcas", "bias_good", "ptat", "ctat", "vdd", "vss")
 WINDOW_PORTS = ("vl", "vh", "ptat", "ctat", "pcas", "vdd", "vss")
 
 
 @pytest.fixture(scope="module")
-def circuits(device_cache):
-    built = {}
-
-    def build_cell(generator, params):
-        _, circuit = GENERATORS[generator].build(device_cache, **params)
-        return circuit
-
-    for name in ("bias", "window"):
-        built[name] = subcircuit(name, build_cell)
-    return built
+def circuits(block_cells):
+    return {name: subcircuit(name, block_cells) for name in ("bias", "window")}
 
 
 def instances(block):
