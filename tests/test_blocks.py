@@ -162,6 +162,49 @@ def test_a_net_on_a_single_pin_is_refused(folder):
         subcircuit("pair", stand_in, folder, SIZED)
 
 
+PROBED = """
+ports = ["a", "vss"]
+probes = ["middle"]
+[[instance]]
+name = "first"
+block = "string"
+nets = {a = "a", b = "middle", vss = "vss"}
+[[instance]]
+name = "second"
+cell = "resarray"
+width = 0.69
+length = 5.0
+units = 1
+nets = {a = "a", b = "vss", vss = "vss"}
+"""
+
+
+def test_a_probe_left_on_an_inner_block_port_is_kept(folder):
+    write(folder, "outer", PROBED)
+    assert "Xfirst a middle vss string" in subcircuit("outer", stand_in, folder, SIZED).text()
+
+
+@pytest.mark.parametrize("old, new", [
+    ('probes = ["middle"]', 'probes = ["middle", "elsewhere"]'),
+    ('nets = {a = "a", b = "vss", vss = "vss"}', 'nets = {a = "middle", b = "vss", vss = "vss"}'),
+    ('b = "middle", vss = "vss"}\n[[instance]]\nname = "second"\ncell = "resarray"\nwidth = 0.69\nlength = 5.0\n'
+     'units = 1\nnets = {a = "a"',
+     'b = "a", vss = "vss"}\n[[instance]]\nname = "second"\ncell = "resarray"\nwidth = 0.69\nlength = 5.0\n'
+     'units = 1\nnets = {a = "middle"'),
+])
+def test_a_probe_that_is_not_one_inner_block_port_is_refused(folder, old, new):
+    assert old in PROBED
+    write(folder, "outer", PROBED.replace(old, new))
+    with pytest.raises(BlockError, match="must reach exactly one pin, a port of an inner block"):
+        subcircuit("outer", stand_in, folder, SIZED)
+
+
+def test_a_garbled_probe_list_is_refused(folder):
+    write(folder, "outer", PROBED.replace('probes = ["middle"]', 'probes = "middle"'))
+    with pytest.raises(BlockError, match="probes must be a list"):
+        subcircuit("outer", stand_in, folder, SIZED)
+
+
 @pytest.mark.parametrize("old, new, message", [
     ('cell = "diffpair"', 'cell = "bandgap"', "unknown cell 'bandgap'"),
     ("units = 4\n", "units = 3\n", "key 'units'"),

@@ -40,6 +40,7 @@ class Block:
     ports: tuple
     instances: tuple
     triode: dict = None
+    probes: tuple = ()
 
 
 def block_names(folder: Path = FOLDER) -> list[str]:
@@ -82,9 +83,13 @@ def _sized_value(value, sized: dict, where: str):
 
 def check_block(name: str, data: dict, sized: dict) -> Block:
     """The block's ports and instances, each instance's parameters checked against its generator."""
-    unknown = sorted(set(data) - {"ports", "instance", "triode"})
+    unknown = sorted(set(data) - {"ports", "instance", "triode", "probes"})
     if unknown:
-        raise BlockError(f"block {name}: unknown key {unknown[0]!r}; a block has ports, [[instance]] and triode")
+        raise BlockError(f"block {name}: unknown key {unknown[0]!r}; a block has ports, [[instance]], triode "
+                         f"and probes")
+    probes = data.get("probes", [])
+    if not isinstance(probes, list) or not all(isinstance(net, str) and net for net in probes):
+        raise BlockError(f"block {name}: probes must be a list of net names")
     nets_in_triode = data.get("triode", {})
     if not isinstance(nets_in_triode, dict) or any(
             not isinstance(points, list) or any(point not in POINTS for point in points)
@@ -139,7 +144,8 @@ def check_block(name: str, data: dict, sized: dict) -> Block:
     stray = sorted(set(nets_in_triode) - used)
     if stray:
         raise BlockError(f"block {name}: triode names nets {stray} that no instance reaches")
-    return Block(name, tuple(ports), tuple(instances), {net: tuple(points) for net, points in nets_in_triode.items()})
+    return Block(name, tuple(ports), tuple(instances), {net: tuple(points) for net, points in nets_in_triode.items()},
+                 tuple(probes))
 
 
 def cell_name(instance: Instance) -> str:
@@ -164,9 +170,16 @@ def check_nets(block: Block, circuits: dict) -> None:
     unused = [port for port in block.ports if port not in pins]
     if unused:
         raise BlockError(f"block {block.name}: ports {unused} reach no instance")
-    single = sorted(net for net, count in pins.items() if count == 1 and net not in block.ports)
+    single = sorted(net for net, count in pins.items()
+                    if count == 1 and net not in block.ports and net not in block.probes)
     if single:
         raise BlockError(f"block {block.name}: nets {single} reach a single pin")
+    # a probe is a port of an inner block, left on its one pin so that a bench can read it
+    for net in block.probes:
+        reached = [instance for instance in block.instances if net in instance.nets.values()]
+        if len(reached) != 1 or pins[net] != 1 or not reached[0].block:
+            raise BlockError(f"block {block.name}: probe {net} must reach exactly one pin, a port of an inner "
+                             f"block, but reaches {pins.get(net, 0)}")
 
 
 def cell_builder(devices, out: Path | None = None):

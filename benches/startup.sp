@@ -1,0 +1,59 @@
+start-up of the VFC after a 1 us supply ramp, at VI = 0.6, 1.2 and 1.8 V
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/spice/vfc.spice
+.param vdd=1.8
+.options method=gear noinit
+
+* The reference run starts in the preset's settled state, as the transfer bench's runs do. The power-up
+* run sets settled to 0, so that the supply ramps from 0 V and every node starts at 0 V.
+.param vi = 0.6
+.param settled = 1
+vsupply vdd 0 pwl(0 {settled * vdd} 1u {vdd})
+vvin vin 0 {vi}
+xvfc vdd 0 vin fout vfc
+cload fout 0 50f
+.ic v(xvfc.timer)={settled * vdd}
+
+.control
+set wr_vecnames
+set wr_singlescale
+foreach step 0600 1200 1800
+  let input = $step / 1000
+  set vi = "$&input"
+
+  * reference: short first runs doubled until they hold three rising edges, then the transfer bench's run
+  alterparam vi = $vi
+  alterparam settled = 1
+  reset
+  let stop = 2u
+  let edges = 0
+  while edges < 3
+    tran 1n $&stop
+    let half = v(vdd)[0] / 2
+    set level = "$&half"
+    let high = v(fout) gt $level
+    let points = length(high)
+    let rises = high[1,points - 1] - high[0,points - 2]
+    let edges = mean(rises gt 0.5) * (points - 1)
+    let stop = 2 * stop
+  end
+  meas tran second when v(fout)=$level rise=2
+  meas tran third when v(fout)=$level rise=3
+  let length = third + 9 * (third - second)
+  let power_up_length = 1u + 2u + 6 * (third - second)
+  if power_up_length < 5u
+    let power_up_length = 5u
+  end
+  set run = "$&length"
+  set power_up_run = "$&power_up_length"
+  tran 1n $run
+  wrdata startup_vi{$step}_reference.data v(fout) v(xvfc.c) v(xvfc.vl) v(xvfc.vh) v(xvfc.preset) v(xvfc.x) v(xvfc.gate) v(xvfc.bias_amplifier) v(xvfc.ncas) v(xvfc.pcas) v(xvfc.ptat) v(xvfc.ctat) v(xvfc.divided) v(xvfc.discharge_reference) v(xvfc.lower_bias) v(xvfc.upper_bias) v(xvfc.y)
+
+  * power-up: the row's 2 us and six settled periods past the ramp, and at least 4 us
+  alterparam settled = 0
+  reset
+  tran 1n $power_up_run uic
+  wrdata startup_vi{$step}_powerup.data v(fout) v(xvfc.c) v(xvfc.vl) v(xvfc.vh) v(xvfc.preset) v(xvfc.x) v(xvfc.gate) v(xvfc.bias_amplifier) v(xvfc.ncas) v(xvfc.pcas) v(xvfc.ptat) v(xvfc.ctat) v(xvfc.divided) v(xvfc.discharge_reference) v(xvfc.lower_bias) v(xvfc.upper_bias) v(xvfc.y)
+end
+.endc
+.end

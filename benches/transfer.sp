@@ -1,0 +1,65 @@
+transfer of the VFC, VI = 0.6 to 1.8 V in 0.2 V steps
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/spice/vfc.spice
+.param vdd=1.8
+.options method=gear noinit
+
+vsupply vdd 0 {vdd}
+.param vi = 0.6
+vvin vin 0 {vi}
+xvfc vdd 0 vin fout vfc
+cload fout 0 50f
+
+* The operating point is taken with the preset timer held at the supply, so that the run starts in the
+* preset's own state, every bias line settled, and the converter starts when the timer runs out.
+.ic v(xvfc.timer)={vdd}
+
+.control
+set wr_vecnames
+set wr_singlescale
+foreach step 0600 0800 1000 1200 1400 1600 1800
+  * each step starts afresh, since an operating point taken from the last step's can fail to converge
+  let input = $step / 1000
+  set vi = "$&input"
+  alterparam vi = $vi
+  reset
+
+  * short first runs, doubled until they hold three rising edges
+  let stop = 2u
+  let edges = 0
+  while edges < 3
+    tran 1n $&stop
+    let half = v(vdd)[0] / 2
+    set level = "$&half"
+    let high = v(fout) gt $level
+    let points = length(high)
+    let rises = high[1,points - 1] - high[0,points - 2]
+    let edges = mean(rises gt 0.5) * (points - 1)
+    let stop = 2 * stop
+  end
+  meas tran second when v(fout)=$level rise=2
+  meas tran third when v(fout)=$level rise=3
+
+  * two settling and six measured periods after the first rising edge, and three to spare
+  let length = third + 9 * (third - second)
+  set run = "$&length"
+  tran 1n $run
+  wrdata transfer_vi{$step}.data v(fout)
+
+  meas tran start when v(fout)=$level rise=3
+  meas tran finish when v(fout)=$level rise=9
+  let frequency_mhz = 6 / (finish - start) / 1e6
+  meas tran x_mean avg v(xvfc.x) from=$&start to=$&finish
+  let x_error_mv = 1000 * (x_mean - $vi)
+  let over_high = v(xvfc.c) - v(xvfc.vh)
+  let under_low = v(xvfc.vl) - v(xvfc.c)
+  meas tran high_crossing when over_high=0 rise=1 td=$&start
+  meas tran high_decision when v(xvfc.above)=$level rise=1 td=$&high_crossing
+  meas tran low_crossing when under_low=0 rise=1 td=$&start
+  meas tran low_decision when v(xvfc.below)=$level rise=1 td=$&low_crossing
+  let high_delay_ns = 1e9 * (high_decision - high_crossing)
+  let low_delay_ns = 1e9 * (low_decision - low_crossing)
+  echo "step at VI $vi V: $&frequency_mhz MHz by the deck's count, X - VI $&x_error_mv mV, upper comparator delay $&high_delay_ns ns, lower $&low_delay_ns ns"
+end
+.endc
+.end
