@@ -1,5 +1,3 @@
-import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -8,7 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arrangelib.measure import (MeasureError, count_frequency, difference_pct, fft_frequency,  # noqa: E402
-                                greatest_difference_pct, nonlinearity_pct, read_waveform, slope)
+                                greatest_difference_pct, mid_supply, nonlinearity_pct, read_waveform, run_folder,
+                                slope)
 
 STEPS_MV = tuple(range(600, 1801, 200))
 SETTLE = 2
@@ -21,27 +20,9 @@ class PostError(Exception):
     pass
 
 
-def mid_supply() -> float:
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise PostError("SIGNOFF_VDD is not set, so there is no mid-supply level to count edges at")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise PostError(f"SIGNOFF_VDD = {text!r} is not a number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise PostError(f"SIGNOFF_VDD = {text!r} is not a supply voltage")
-    return vdd / 2
-
-
 def step_files() -> list[tuple[float, Path]]:
     """Each step's input in volts and its waveform, exactly the steps of the transfer bench."""
-    text = os.environ.get("SIGNOFF_DIR")
-    if not text:
-        raise PostError("SIGNOFF_DIR is not set, so there is no run folder to read")
-    folder = Path(text)
-    if not folder.is_dir():
-        raise PostError(f"the run folder {folder} does not exist")
+    folder = run_folder()
     found = {}
     for path in sorted(folder.glob("transfer_vi*.data")):
         match = FILE_NAME.fullmatch(path.name)

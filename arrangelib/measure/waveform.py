@@ -30,6 +30,12 @@ def read_waveform(path: Path | str, vector: str, written: tuple[str, ...] | None
     A wrdata file written without wr_vecnames names no vector, so for it ``written`` gives the vectors
     in the order that the wrdata line wrote them. Names are compared as ngspice does, without case.
     """
+    return read_waveforms(path, (vector,), written)[vector]
+
+
+def read_waveforms(path: Path | str, vectors, written: tuple[str, ...] | None = None) -> dict[str, Waveform]:
+    """Read several vectors of one file as read_waveform reads one, parsing the file once, keyed by the
+    names asked for."""
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -39,13 +45,16 @@ def read_waveform(path: Path | str, vector: str, written: tuple[str, ...] | None
         names, columns = read_raw(data, path)
     else:
         names, columns = read_wrdata(data, path, written)
-    wanted = vector.lower()
-    found = [index for index, name in enumerate(names) if name.lower() == wanted]
-    if len(found) != 1:
-        raise MeasureError(f"{path} holds {vector} {len(found)} times, not once (it holds {', '.join(names)})")
-    time, value = columns[0], columns[found[0]]
-    check_record(time, value, f"{path}: {vector}")
-    return Waveform(time, value, vector, path)
+    waves = {}
+    for vector in vectors:
+        wanted = vector.lower()
+        found = [index for index, name in enumerate(names) if name.lower() == wanted]
+        if len(found) != 1:
+            raise MeasureError(f"{path} holds {vector} {len(found)} times, not once (it holds {', '.join(names)})")
+        time, value = columns[0], columns[found[0]]
+        check_record(time, value, f"{path}: {vector}")
+        waves[vector] = Waveform(time, value, vector, path)
+    return waves
 
 
 def check_record(time: np.ndarray, value: np.ndarray, what: str) -> None:
