@@ -721,6 +721,85 @@ strong second harmonic onto the fundamental. The test keeps those lengths as
 expected failures. The VFC's output runs near 50 % duty, where every length
 passes, and the oscillator's records hold 7.5 periods after settling.
 
+Supply and start-up measurement
+-------------------------------
+
+The supply and start-up benches write ``wrdata`` files with their vectors
+named, and their post scripts, ``benches/supply_post.py`` and
+``benches/startup_post.py``, read them with the functions in
+``arrangelib/measure/transient.py``. Like the transfer bench's script, both
+count edges at half of ``SIGNOFF_VDD``, read the run folder from
+``SIGNOFF_DIR``, and on any fault print an error and exit with status 1
+instead of printing figures.
+
+The supply bench writes ``supply.data`` with ``v(fout)`` and
+``i(vsupply)``. The start-up bench writes two runs at each of VI = 0.6, 1.2
+and 1.8 V, ``startup_vi0600_reference.data`` and
+``startup_vi0600_powerup.data`` for the first. The reference run starts from
+the settled preset state and releases by itself. In the power-up run the
+supply ramps from 0 V to ``SIGNOFF_VDD`` over the first 1 us. Both hold
+``fout``, the capacitor, VL, VH, the preset, X, M7's gate and the bias lines
+``bias_amplifier``, ``ncas``, ``pcas``, ``ptat``, ``ctat``, ``divided``,
+``discharge_reference``, ``lower_bias``, ``upper_bias`` and ``y``, all inside
+``xvfc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - How it is measured
+   * - ``idd_avg_ua``
+     - The mean of ``-i(vsupply)``, since ngspice gives a feeding supply a
+       negative current, over the six periods that the transfer bench counts
+       after two settling ones. The current is integrated by the trapezoid
+       rule on the simulator's own points and interpolated at both edges. A
+       mean that flows into the supply fails.
+   * - ``t_steady_us``
+     - From the end of the ramp to the rising edge that opens the first
+       period from which every period of the power-up run lies within 1 % of
+       the settled period, greatest over the steps. The settled period is
+       the inverse of the reference run's frequency, counted as the transfer
+       bench counts it.
+   * - ``settled_difference_pct``
+     - The frequency over the power-up run's last three whole periods against
+       the settled frequency, as a magnitude in percent, greatest over the
+       steps.
+   * - ``release_capacitor_mv``
+     - V(C) - VL at the power-up run's release, greatest over the steps. It
+       keeps its sign, since the capacitor may sit below VL.
+   * - ``release_window_mv``
+     - The greater magnitude of VL and of VH less its value at the reference
+       run's release, greatest over the steps.
+   * - ``release_line_pct``
+     - Each bias line less its value at the reference run's release, as a
+       magnitude in percent of that value, greatest over the lines and the
+       steps.
+   * - ``release_amplifier_mv``
+     - X - VI at the power-up run's release less X - VI at the reference
+       run's, as a magnitude, greatest over the steps.
+
+The release is the preset's fall through mid-supply. The reference run
+releases once, at its first fall. The preset may pulse while the supply
+rises, so the power-up run releases at its last fall, and that fall must
+come after the ramp.
+
+Periods are taken between the rising edges that follow the ramp. The
+power-up run must last at least 4 us past the ramp, its last period must
+itself lie within 1 % of the settled one, and at least three whole periods
+must follow the edge that starts the steady part. A run that misses any of
+these fails with the condition it missed. Each step's line also gives M7's gate
+and X - VI in both runs, every line's difference, and the first three edges
+of ``fout`` after the release, rising or falling, in microseconds after the
+ramp. These lines carry no ``=``, so signoff does not read them as figures.
+
+The functions are checked on synthetic records written as ngspice writes
+them. A period of 1.0101 settled periods delays the steady start by that
+period and one of 1.0099 does not, and the same holds for 0.9899 and 0.9901.
+A current of 25 uA with a ripple of one period, raised by 75 uA away from
+the measured periods, reads 25 uA within 0.01 uA. Each figure taken as a
+greatest is checked with the greatest value placed first and last.
+
 Sample-and-hold
 ---------------
 

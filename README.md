@@ -18,6 +18,7 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | values of the arrays by hand from the combined library's model cards, against a tt simulation at -40, 27 and 125 C | runs on every swept array |
 | sizing of the VFC's operating point, after table 3.1 of the reference paper is reproduced from equation (2) | built, writes arrangelib/sizing/sized.toml |
 | frequency measurement (edge count, FFT peak, slope, nonlinearity) and the transfer bench's post script | built, checked against synthetic waves and a behavioural oscillator |
+| supply-current and start-up measurement and the post scripts of the supply and start-up benches | built, checked against synthetic records |
 | schematic blocks bias, window, comparator, amplifier and vtoi, written from instance-and-net tables of primitive cells | built as schematics, each with a design bench held by the project's own rows at every corner; layouts not placed yet |
 | operating-point bench over the blocks, its probes written from the tables | built |
 | vfc, sample_hold | not built |
