@@ -2,20 +2,37 @@ Design review
 =============
 
 These tables record the findings of the review of the VFC plan, those of the
-review of the plan after the feasibility run, and the cases of a second review
-of the sample-and-hold. Each entry gives the failing case, its severity, the
-fix in the plan or the reason there is none, and the test or run that covers
-it or the step of the plan that will add it. The fixes built so far are the
-mirror generator's low-voltage cascode of finding 4, the separate n-well port
-of finding 10, the frequency measurement of findings 2 and 9, and the sizing
-of finding 15. The steps are those of the plan's order of work.
+review of the plan after the feasibility run, the cases of a second review of
+the sample-and-hold, and the findings of a third review made before the VFC is
+assembled. Each entry gives the failing case, its severity, the fix in the plan
+or the reason there is none, and the test or run that covers it or the step of
+the plan that will add it.
+
+The fixes built so far are the mirror generator's low-voltage cascode of
+finding 4, the separate n-well port of finding 10, the frequency measurement of
+findings 2 and 9, and the sizing of finding 15. The schematic blocks of step 4b
+carry the window of findings 1 and 13, the comparators of findings 3 and 14
+with their tails from I_F/M as finding 2 asks, and the V-to-I stage and A1 of
+findings 11 and 12. The preset of findings 5, 16 and 17 and the start-up rows
+of findings 18 and 19 come with the VFC schematic of step 4c. The steps are
+those of the plan's order of work.
 
 1. Skeleton and first primitives.
 2. Mirror and diff pair, with the ring check.
 3. Capacitor and resistor arrays.
-4. Sizing, measurement and schematic benches.
-5. VFC layout and extracted benches.
-6. Crossings, ``make mc``, start-up and line.
+4. Sizing, measurement and the schematics with their benches, in five parts.
+
+   - 4a. Sizing script and frequency measurement.
+   - 4b. Bias, window, comparator and A1 blocks with their design benches.
+   - 4c. The VFC schematic with the preset, its transfer, supply and startup
+     benches, and its faults.
+   - 4d. Line and spread benches on the schematic, the crossings, ``make mc``
+     and the temperature study.
+   - 4e. The crossings closed on the schematic.
+
+5. Layout of the blocks and the VFC, extraction and the extracted benches.
+6. Crossings and mismatch on the extracted netlist, with start-up and line
+   closed.
 7. Views.
 8. Sample-and-hold.
 
@@ -64,8 +81,9 @@ separate ngspice run before the plan was changed. No limit was eased.
        1 / (1/F0 + 4 td) within 0.5 % with a fixed 10 ns delay at seven
        currents, where 1/F0 + 2 td would miss at every one. The comparator
        delay bench (step 4b) holds the delay at each threshold under 0.093 of
-       the half period at every corner and supply. The schematic transfer
-       bench (step 4c) is not built yet.
+       the half period at every corner and supply. The transfer bench judges
+       the whole loop in its rows ``sensitivity`` and ``nonlinearity`` at the
+       three corners on the schematic (step 4c).
    * - 3
      - The first window (VL 0.45 V and VH 0.75 V at 27 C, PTAT) lies above the
        range of a PMOS-input comparator, since pfet_01v8 needs 0.9 to 1.1 V of
@@ -103,8 +121,13 @@ separate ngspice run before the plan was changed. No limit was eased.
      - Blocks the start-up row.
      - At power-on a transmission gate holds C at VL and the latch is set to
        charge until bias-good rises.
-     - Start-up bench at ss_hot and VI = 0.6 V, printing bias-good and the first
-       three edges, also run with a 100 us supply ramp (steps 5 and 6).
+     - The startup bench, row ``startup``, at the three corners and VI = 0.6,
+       1.2 and 1.8 V on the schematic (step 4c). It runs with the preset of
+       the ``vfc`` table, which holds C at VL and the latch set to charge
+       until a timer started at bias-good runs out (findings 16 and 17). The
+       run with a 100 us supply ramp is not built yet. It comes with the
+       crossings of step 4d (issue "Line and spread on the VFC schematic"),
+       and both runs are repeated on the extracted netlist in steps 5 and 6.
    * - 6
      - With every bias PTAT, the supply current at 125 C with res low reaches
        about 65 uA against 60 uA, T/R being 1.9 with the kit's coefficient. CI
@@ -112,8 +135,10 @@ separate ngspice run before the plan was changed. No limit was eased.
      - Blocks the supply-current row at a crossing.
      - Only the bias core and the window reference are PTAT, and the
        comparators follow I_F. The budget is 35 uA at 27 C.
-     - Supply bench at ss and ff, 125 C, with res and cap low, run by
-       ``make crossings`` (step 6).
+     - The supply bench judges the row ``supply_current`` at the three
+       corners on the schematic (step 4c). Its run at ff and ss, 125 C, with
+       res and cap low belongs to the crossings of step 4d (issue "Line and
+       spread on the VFC schematic") and is not built yet.
    * - 7
      - The first mismatch budget left out the pair coefficients (4.75 and
        8.28 mV um) and the gain of the planned current subtraction, x1.19 on
@@ -173,7 +198,11 @@ separate ngspice run before the plan was changed. No limit was eased.
      - Risk.
      - The stage is replaced by the topology of finding 7. The top step then
        loses about 0.1 % of span because the pass device is in triode there.
-     - Transfer bench at VI = 1.8 V, and the A1 bench (step 4).
+     - The transfer bench, whose top step is VI = 1.8 V, in its rows
+       ``sensitivity`` and ``nonlinearity`` at the three corners on the
+       schematic (step 4c). The A1 bench (step 4b) holds M7's drop at VI =
+       VDD in the row ``amplifier_m7_drop`` and the output current's bend in
+       ``amplifier_current_nonlinearity`` at the three corners.
 
 The CI time figures that finding 8 asks for at the first step are recorded in
 the project's closing notes, not here.
@@ -282,8 +311,13 @@ arithmetic from the plan's own numbers.
        ss_hot with the delay loss entered and 1.700 MHz/V without it, and the
        test requires the first to fail the row and the second to pass. The
        sized point gives 0.8459e-12 F.V and a least K of 1.676 MHz/V (res
-       high, cap high, 125 C). The transfer bench at ss_hot on the schematic
-       (step 4c) and on the extracted netlist (step 5) is not built yet.
+       high, cap high, 125 C). The transfer bench judges the row
+       ``sensitivity`` at the three corners, ss_hot among them, on the
+       schematic (step 4c) and then on the extracted netlist (step 5). The
+       faults ``mirror_output_width`` and ``caparray_tripled``, planted in the
+       VFC schematic, must fail that row. The sizing is run again with the
+       comparators' measured input capacitance when the VFC is assembled,
+       listed as ``case:comparator_input_capacitance``.
 
 Second review
 -------------
@@ -334,6 +368,104 @@ are stated in Design, section Sample-and-hold, and only there.
      - The rule for the overstress check in Design, section Sample-and-hold.
      - Not built yet, listed in ``signoff/pending`` as
        ``case:overstress_step`` (step 8).
+
+Third review
+------------
+
+The third review took the plan as it stood before the VFC schematic was
+assembled. One reviewer with no part in the plan was given the requirements,
+the plan and the work item that assembles the VFC schematic, and looked for
+failures at limits and at changes of mode where the parts join. No block
+existed yet, so every case was a single device or a small circuit run in
+ngspice 45 with the combined library, at sizes the reviewer chose, with ideal
+string resistors and an ideal C. Four faults were shown, all of them in
+start-up. Each was fixed in the plan, in the notes on the choices of section
+Blocks and in sections Budgets and Benches, and no limit was eased.
+
+Three suspects cleared. Charge sharing at the switching gates steps C by +7.5
+to +9.0 mV and by -12 mV, which is estimated to cost about 0.5 %/V of line
+sensitivity. With C pushed to VDD the upper comparator does not lock up, and
+with 2/0.5 loads at tt and 1.62 V it stays low until its input reaches VH +
+76 mV, a case that finding 14 already covers. The window string moves with the
+supply by 0.80 %/V at ss_hot when fed by 14/14 mirrors, and by about 0.1 %/V
+with 40/5 or 80/2 mirrors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The plan's preset held C at VL with the latch set to charge, so the
+       charge gate stayed closed and I_F/M ran through C into the VL tap. With
+       a 1 uA string at tt (VL 0.870 V, VH 1.268 V), C and VL rose to 1.28 V at
+       VI = 0.6 V, and C to 1.68 V at VI = 1.8 V. At release C then started at
+       or above the true VH.
+     - Blocks the start-up row at ss_hot and VI = 0.6 V, the case that the
+       preset is for.
+     - While the preset is on, both switching gates are held open and only
+       the preset gate touches C. At release the preset gate opens one gate
+       delay before the charge gate closes.
+     - The preset of the ``vfc`` table holds both switching gates open while
+       it is on. The charge gate's drive takes the preset through one more
+       gate than the preset gate's drive does, which sets the order at
+       release. In the startup bench at the three corners (step 4c), the row
+       ``startup_release_capacitor`` requires V(C) - VL at release of at most
+       10 mV, and the row ``startup_release_window`` requires VL and VH within
+       2 mV of their settled values at release.
+   * - 17
+     - M7's gate sits at 0.77 to 1.08 V at VI = 0.6 V and at 0.25 to 0.29 V
+       at VI = 1.8 V (20/0.5, 1 uA bleed, R1 of 400 kOhm, VY of 0.45 V), so
+       the voltage on the Miller capacitor spans 1.67 to 2.02 V. Whatever
+       point the preset holds, one end of the range is left with 0.6 to
+       1.4 us of slew at 1.4 V/us, and at VI = 1.8 V the first steady period
+       begins near 1.9 to 2.4 us (estimated).
+     - Blocks the start-up row at VI = 1.8 V.
+     - A1's tail and folding currents are raised about eight times while the
+       preset is on, and the preset releases a fixed delay after bias-good.
+     - While the preset of the ``vfc`` table is on, A1's bias diode takes
+       seven more units of current, so that its tail, folding and bleed
+       currents run at eight times their running values. A timer started at
+       bias-good sets the release. The startup bench's row
+       ``startup_release_amplifier`` requires X - VI at release within 2 mV
+       of the settled run's (step 4c). The run with M7's gate started
+       at each rail is not built yet. It comes with the crossings of step 4d
+       (issue "Line and spread on the VFC schematic").
+   * - 18
+     - Large matched mirrors on sub-microamp lines are slow to settle. A pfet
+       mirror of 196 um2 devices stepped to 1 uA reached 1 % in 1.8 us,
+       devices of 200 um2 at 0.5 uA took 2.2 to 3.4 us, and devices of
+       16 um2 took 0.15 to 0.28 us. The plan put 8,000 um2 of matched area on
+       lines of 0.5 to 3 uA and allowed 0.5 us, and bias-good watches only the
+       core. The preset would then let go while Is1, I_F and the window
+       current still drift, for 2.0 to 3.2 us at ss_hot (estimated).
+     - Blocks the start-up row at ss_hot.
+     - The budget gains a start-up line, under which every bias line's gate
+       charge over its current is at most 0.3 us at ss_hot and VI = 0.6 V.
+       Matched area goes on lines of several microamps, a line that misses
+       gets a speed-up that acts only during the preset, and the release
+       delay is sized from the slowest line.
+     - The startup bench's row ``startup_release_lines`` requires every bias
+       line within 0.25 % of its settled value at release (step 4c). By
+       hand estimate the lines of the step 4b blocks miss the 0.3 us line,
+       listed as ``case:bias_line_settling``.
+   * - 19
+     - The plan's startup bench took its settled frequency from its own run,
+       and every other bench starts from a DC operating point. A run that ended
+       while a slow line still drifted, or a power-on that landed in a second
+       steady state, would then read as settled.
+     - The startup bench cannot see a real miss.
+     - The settled frequency is the transfer bench's at the same corner and
+       VI, which the start-up run must meet within 0.2 %, and the run lasts
+       at least 4 us past the ramp.
+     - The startup bench compares its run's late frequency with the transfer
+       bench's figure in the row ``startup_settled_match`` (step 4c). The
+       fault ``startup_slow_line``, 3 pF on one bias mirror's gate line, must
+       fail the row ``startup``.
 
 Closing an entry
 ----------------
