@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arrangelib.measure import (MeasureError, count_frequency, crossings, deviation_pct, late_frequency,  # noqa: E402
                                 mid_supply, read_waveforms, release_time, rising_edges, run_folder, steady_start,
-                                value_at)
+                                Unsettled, value_at)
 
 STEPS_MV = (600, 1200, 1800)
 RUNS = ("reference", "powerup")
@@ -58,12 +58,15 @@ class Step:
     reference_gate: float
     lines_pct: dict[str, float]
     edges: tuple[float, ...]
+    unsettled: str = ""
 
     def line(self) -> str:
         lines = ", ".join(f"{short(name)} {pct:+.3f} %" for name, pct in self.lines_pct.items())
         edges = ", ".join(f"{edge * 1e6:.4f}" for edge in self.edges)
+        steady = (f"not steady by the end of the run ({self.unsettled}), so {self.steady * 1e6:.4f} us after "
+                  f"the ramp is a lower bound" if self.unsettled else f"steady {self.steady * 1e6:.4f} us after the ramp")
         return (f"step at VI {self.vi:.1f} V: settled {self.settled / 1e6:.6f} MHz, "
-                f"steady {self.steady * 1e6:.4f} us after the ramp, last {LATE_PERIODS} periods off by "
+                f"{steady}, last {LATE_PERIODS} periods off by "
                 f"{self.late_pct:.4f} %, released {(self.release - RAMP) * 1e6:.4f} us after the ramp "
                 f"(reference at {self.reference_release * 1e6:.4f} us), "
                 f"at release C - VL {self.capacitor * 1e3:+.2f} mV, "
@@ -126,8 +129,15 @@ def measure_step(vi: float, paths: dict[str, Path], level: float) -> Step:
         # settling after the ramp
         output = powerup[OUTPUT]
         rising = rising_edges(output.time, output.value, level)
-        start = steady_start(rising, 1 / settled, RAMP, float(output.time[-1]), LEAST_RUN, TOLERANCE_PCT,
-                             LEAST_PERIODS)
+        # A run that ends before it settles is reported by its length after the ramp, a lower bound, so
+        # that a slow line fails the start-up row instead of stopping the bench.
+        try:
+            start = steady_start(rising, 1 / settled, RAMP, float(output.time[-1]), LEAST_RUN, TOLERANCE_PCT,
+                                 LEAST_PERIODS)
+            unsettled = ""
+        except Unsettled as error:
+            start = float(output.time[-1])
+            unsettled = str(error)
         late = late_frequency(rising, LATE_PERIODS)
 
         # release and state at release
@@ -150,7 +160,7 @@ def measure_step(vi: float, paths: dict[str, Path], level: float) -> Step:
         capacitor=now[CAPACITOR] - now[LOW], low=now[LOW] - then[LOW], high=now[HIGH] - then[HIGH],
         amplifier=now[AMPLIFIER] - vi, reference_amplifier=then[AMPLIFIER] - vi,
         gate=now[GATE], reference_gate=then[GATE], lines_pct=lines_pct,
-        edges=tuple(float(edge) - RAMP for edge in edges))
+        edges=tuple(float(edge) - RAMP for edge in edges), unsettled=unsettled)
 
 
 def main() -> int:

@@ -1,3 +1,4 @@
+import re
 import shutil
 from dataclasses import dataclass, field
 
@@ -322,10 +323,13 @@ def test_a_run_that_ends_too_early_fails(tmp_path):
     refused(startup(folder), "startup_vi1200_powerup.data: the run ends 3.500 us after the ramp")
 
 
-def test_a_run_that_never_settles_fails(tmp_path):
+def test_a_run_that_never_settles_reads_its_length_after_the_ramp(tmp_path):
     folder = bench(tmp_path / "run", steps({0.6: dict(late=1.02)}))
-    refused(startup(folder), r"startup_vi0600_powerup.data: the last period, \S+ ns, is \+2.000 % off the "
-                             r"settled \S+ ns, so the run never settles within 1 %")
+    result = startup(folder)
+    assert figures(result, FIGURES)["t_steady_us"] == pytest.approx((END - RAMP) * 1e6, abs=1e-3)
+    assert re.search(r"step at VI 0.6 V: settled \S+ MHz, not steady by the end of the run \(the last period, "
+                     r"\S+ ns, is \+2.000 % off the settled \S+ ns, so the run never settles within 1 %\), so "
+                     r"6.0000 us after the ramp is a lower bound", result.stdout)
 
 
 def test_a_release_during_the_ramp_fails(tmp_path):

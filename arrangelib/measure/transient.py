@@ -55,6 +55,10 @@ def average_between(time: np.ndarray, value: np.ndarray, start: float, stop: flo
     return float(area / (stop - start))
 
 
+class Unsettled(MeasureError):
+    """The run ends before its periods settle, so its length after the ramp is a lower bound."""
+
+
 def steady_start(edges, period: float, ramp_end: float, run_end: float, least_run: float, tolerance_pct: float,
                  least_periods: int) -> float:
     """The rising edge that starts the first period after the ramp from which every period to the end
@@ -77,13 +81,13 @@ def steady_start(edges, period: float, ramp_end: float, run_end: float, least_ru
     within = np.abs(periods / period - 1) <= tolerance_pct / 100
     if not within[-1]:
         off = 100 * (periods[-1] / period - 1)
-        raise MeasureError(f"the last period, {periods[-1] * 1e9:.3f} ns, is {off:+.3f} % off the settled "
+        raise Unsettled(f"the last period, {periods[-1] * 1e9:.3f} ns, is {off:+.3f} % off the settled "
                            f"{period * 1e9:.3f} ns, so the run never settles within {tolerance_pct:g} %")
     outside = np.flatnonzero(~within)
     first = int(outside[-1]) + 1 if len(outside) else 0
     count = len(periods) - first
     if count < least_periods:
-        raise MeasureError(f"{count} whole periods follow the start of settling at {edges[first] * 1e6:.4f} us, "
+        raise Unsettled(f"{count} whole periods follow the start of settling at {edges[first] * 1e6:.4f} us, "
                            f"and at least {least_periods} are needed")
     return float(edges[first])
 
