@@ -11,8 +11,8 @@ amplifier bench: A1 with M7, R1 and the follower in the loop, loop gain, phase m
 .param ncas = 0.9
 .param pcas = {vdd - 1.35}
 
-* the VFC's pfet mirror diode holds the output about a gate-source voltage under the supply
-.param hold = {vdd - 0.7}
+* the VFC's charging mirror diode holds the output 1.0 to 1.2 V under the supply
+.param hold = {vdd - 1.15}
 
 * Is1 is 4/3 of the bias current inside the block, and R1 comes from arrangelib/sizing/sized.toml
 .param is1 = {4 / 3 * ibias}

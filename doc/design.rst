@@ -145,8 +145,10 @@ source sits on neither rail is a diff pair cell with both halves joined.
 
 In the VFC, ``sense`` joins ``x`` at R1's end. The amplifier bench breaks the
 loop there. The V-to-I stage takes Is1 from A1's pfet line, so the bias
-block's ``bias_follower`` output has no consumer yet. The operating-point
-bench stands it on a diode voltage.
+block's ``bias_follower`` output runs the VFC's preset instead (section VFC).
+The operating-point bench stands it on a diode voltage. The 1/M copy has no
+cascode, because the charging mirror's pfet diode that takes it sits 1.0 to
+1.2 V under the supply and leaves too little room for one.
 
 Bias
 ~~~~
