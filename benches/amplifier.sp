@@ -30,11 +30,10 @@ vncas ncas 0 {ncas}
 vpcas pcas 0 {pcas}
 vhold output 0 {hold}
 
-* The loop is broken at A1's input from X. The inductor closes it at DC and the capacitor carries the
-* test signal above a few mHz, so that the loop gain is -v(x)/v(sense) with the DC point kept.
-lbreak x sense 1g
-cbreak sense inject 1
-vinject inject 0 dc 0 ac 1
+* The test signal is a voltage in series between X and A1's input, which is a gate, so the loop gain is
+* -v(x)/v(sense) with the DC point kept. A break by a 1 GH inductor and a 1 F capacitor gave a jagged
+* response above a few hundred kHz, the matrix being too ill-conditioned there.
+vinject sense x dc 0 ac 1
 
 xdut vin sense x y gate output bias ncas pcas vdd 0 vtoi
 

@@ -39,15 +39,25 @@ foreach step 0600 1200 1800
   end
   meas tran second when v(fout)=$level rise=2
   meas tran third when v(fout)=$level rise=3
-  let length = third + 9 * (third - second)
-  let power_up_length = 1u + 2u + 6 * (third - second)
+  let span = third + 9 * (third - second)
+  let edges = 0
+  while edges < 12
+    set run = "$&span"
+    tran 1n $run
+    let high = v(fout) gt $level
+    let points = length(high)
+    let rises = high[1,points - 1] - high[0,points - 2]
+    let edges = mean(rises gt 0.5) * (points - 1)
+    let span = 1.5 * span
+  end
+  wrdata startup_vi{$step}_reference.data v(fout) v(xvfc.c) v(xvfc.vl) v(xvfc.vh) v(xvfc.preset) v(xvfc.x) v(xvfc.gate) v(xvfc.bias_amplifier) v(xvfc.ncas) v(xvfc.pcas) v(xvfc.ptat) v(xvfc.ctat) v(xvfc.divided) v(xvfc.discharge_reference) v(xvfc.lower_bias) v(xvfc.upper_bias) v(xvfc.y)
+  meas tran start when v(fout)=$level rise=3
+  meas tran finish when v(fout)=$level rise=9
+  let power_up_length = 1u + 2u + (finish - start)
   if power_up_length < 5u
     let power_up_length = 5u
   end
-  set run = "$&length"
   set power_up_run = "$&power_up_length"
-  tran 1n $run
-  wrdata startup_vi{$step}_reference.data v(fout) v(xvfc.c) v(xvfc.vl) v(xvfc.vh) v(xvfc.preset) v(xvfc.x) v(xvfc.gate) v(xvfc.bias_amplifier) v(xvfc.ncas) v(xvfc.pcas) v(xvfc.ptat) v(xvfc.ctat) v(xvfc.divided) v(xvfc.discharge_reference) v(xvfc.lower_bias) v(xvfc.upper_bias) v(xvfc.y)
 
   * power-up: the row's 2 us and six settled periods past the ramp, and at least 4 us
   alterparam settled = 0

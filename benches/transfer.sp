@@ -39,11 +39,19 @@ foreach step 0600 0800 1000 1200 1400 1600 1800
   end
   meas tran second when v(fout)=$level rise=2
   meas tran third when v(fout)=$level rise=3
-
-  * two settling and six measured periods after the first rising edge, and three to spare
-  let length = third + 9 * (third - second)
-  set run = "$&length"
-  tran 1n $run
+  * two settling and six measured periods after the first rising edge, and three to spare; the run is
+  * lengthened until it holds them, since the first periods after the preset may differ from the rest
+  let span = third + 9 * (third - second)
+  let edges = 0
+  while edges < 12
+    set run = "$&span"
+    tran 1n $run
+    let high = v(fout) gt $level
+    let points = length(high)
+    let rises = high[1,points - 1] - high[0,points - 2]
+    let edges = mean(rises gt 0.5) * (points - 1)
+    let span = 1.5 * span
+  end
   wrdata transfer_vi{$step}.data v(fout)
 
   meas tran start when v(fout)=$level rise=3

@@ -661,6 +661,124 @@ and the comparators is estimated by hand only. Several rows pass by little at
 ff_cold: the lower comparator's fast delay (0.0928 against 0.093), the output
 current (24.8 % against 25 %) and the floor margin at 1.62 V (105 mV).
 
+VFC
+---
+
+The VFC is the table ``arrangelib/blocks/vfc.toml``, written like the blocks
+and from the same builder. Its instances are the bias, window and vtoi blocks,
+two comparator blocks, and primitive cells for the rest. No kit device and no
+ideal element is inside it. The 50 fF load on ``fout`` is part of each bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+   * - vin
+     - input
+     - VI, 0.6 to 1.8 V, a gate input of A1
+   * - fout
+     - output
+     - square wave, low while C charges, drives 50 fF in every bench
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Function
+     - Instances
+     - Cells
+   * - V-to-I and 1/M copy
+     - vtoi
+     - the vtoi block, whose output sinks I_F/M
+   * - charging and discharging mirrors
+     - charge_mirror, discharge_mirror
+     - a pfet mirror of five 4/1 um units, whose diode takes I_F/M and whose
+       copies feed the charging source, the discharging sink's reference and
+       each comparator's tail reference; an nfet mirror of two cascoded
+       3/3 um units
+   * - integrator
+     - integrator, charge_switch, discharge_switch
+     - the sized MIM array with its top plate on C, and two 0.42/0.15 um
+       transmission gates
+   * - window and its hold capacitors
+     - window, low_hold, high_hold
+     - the window block, and about 1 pF of MIM from each of VL and VH to vss
+   * - comparators
+     - lower, upper
+     - the comparator block twice; lower's output is high while C is under
+       VL, upper's while C is over VH
+   * - latch and drives
+     - set_gate, set_inverter, latch_q, latch_q_off, charge_drive,
+       charge_drive_off, discharge_drive, discharge_drive_off, output_driver
+     - NOR2 and inverter wirings of the tgate generator
+   * - preset
+     - timer_reset, timer_hold_inverter, timer_capacitor,
+       preset_off_inverter, preset_inverter, preset_switch
+     - the timer and the gate that holds C at VL
+   * - A1's boost
+     - boost_sink, boost_source, boost_switch
+     - the bias block's second output mirrored into a pfet line whose
+       seven-unit copy is switched into A1's bias diode
+
+The V-to-I stage sinks I_F/M from the charging mirror's diode. The charging
+source and the discharging sink reach C through their transmission gates, and
+the NOR latch closes one of them at a time. C rises until the upper comparator
+resets the latch and falls until the lower one sets it, so each half period is
+C (VH - VL) over I_F/M plus the comparators' delay. ``fout`` is the latch's
+inverted output, low while C charges.
+
+The hold capacitors are there because each comparator's input pair kicks its
+threshold as C approaches it. The window's string sits about 1.3 MOhm under VH,
+and without them VL and VH moved by 25 to 45 mV in every period, the window
+widened with frequency, and the nonlinearity at tt was 2.8 % (a run of the
+transfer bench's stimulus at commit 1e5e1b9 without the two instances). With
+them the kick lands on 1 pF.
+
+The probes ``y`` and ``gate`` are ports of the vtoi block that nothing else
+joins. The table lists them under ``probes``, which the builder accepts for a
+port of an inner block on its one pin, so that the start-up bench can read the
+follower's node and M7's gate.
+
+Power-on preset
+~~~~~~~~~~~~~~~
+
+While bias-good is low, the timer's transmission gate holds the timer node at
+vdd. When bias-good rises, a 0.5 uA copy of the bias block's second output
+discharges the 0.4 pF timer capacitor, and the preset ends when the node falls
+through the input of a long inverter, about 0.5 us later. While the preset is
+on, the following hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - State during the preset
+   * - charge and discharge gates
+     - both open, since each drive is a NOR of the latch and the preset
+   * - preset gate
+     - closed, holding C at VL
+   * - latch
+     - set to charge, through the set input that the lower comparator also
+       drives
+   * - A1
+     - seven more 0.5 uA units into its bias diode, so that its tail, folding
+       and bleed currents run at eight times their values (review finding 17)
+   * - fout
+     - low
+
+At release the preset gate opens as soon as the preset falls, and the charge
+gate closes one gate delay later, because its drive takes the preset through
+one more gate. The first half period then starts from VL, and the first rising
+edge of ``fout`` ends it. The boost also scales the bleed at X, which the plan
+does not ask for, because the bleed is a copy of the same bias diode.
+
 Frequency measurement
 ---------------------
 

@@ -21,7 +21,8 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | supply-current and start-up measurement and the post scripts of the supply and start-up benches | built, checked against synthetic records |
 | schematic blocks bias, window, comparator, amplifier and vtoi, written from instance-and-net tables of primitive cells | built as schematics, each with a design bench held by the project's own rows at every corner; layouts not placed yet |
 | operating-point bench over the blocks, its probes written from the tables | built |
-| vfc, sample_hold | not built |
+| vfc, written from its table of those blocks and primitive cells, with its power-on preset | built as a schematic, with the transfer, supply and start-up benches and three planted faults; layout not placed yet |
+| sample_hold | not built |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the operating point, the schematic blocks with their benches and figures, and the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
 
