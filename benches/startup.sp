@@ -12,7 +12,7 @@ vsupply vdd 0 pwl(0 {settled * vdd} 1u {vdd})
 vvin vin 0 {vi}
 xvfc vdd 0 vin fout vfc
 cload fout 0 50f
-.ic v(xvfc.timer)={settled * vdd}
+.ic v(xvfc.timer)={settled * vdd} v(xvfc.boost_timer)={settled * vdd} v(xvfc.x)={settled * vi}
 
 .control
 set wr_vecnames
@@ -21,34 +21,41 @@ foreach step 0600 1200 1800
   let input = $step / 1000
   set vi = "$&input"
 
-  * reference: short first runs doubled until they hold three rising edges, then the transfer bench's run
+  * reference: short first runs doubled, at most five of them, until they hold three rising edges, then
+  * the transfer bench's run
   alterparam vi = $vi
   alterparam settled = 1
   reset
-  let stop = 2u
-  let edges = 0
-  while edges < 3
-    tran 1n $&stop
+  set stop = 2e-6
+  repeat 5
+    tran 1n $stop
     let half = v(vdd)[0] / 2
     set level = "$&half"
     let high = v(fout) gt $level
     let points = length(high)
     let rises = high[1,points - 1] - high[0,points - 2]
     let edges = mean(rises gt 0.5) * (points - 1)
-    let stop = 2 * stop
+    if edges >= 3
+      break
+    end
+    let next = 2 * $stop
+    set stop = "$&next"
   end
   meas tran second when v(fout)=$level rise=2
   meas tran third when v(fout)=$level rise=3
   let span = third + 9 * (third - second)
-  let edges = 0
-  while edges < 12
-    set run = "$&span"
+  set run = "$&span"
+  repeat 4
     tran 1n $run
     let high = v(fout) gt $level
     let points = length(high)
     let rises = high[1,points - 1] - high[0,points - 2]
     let edges = mean(rises gt 0.5) * (points - 1)
-    let span = 1.5 * span
+    if edges >= 12
+      break
+    end
+    let span = 1.5 * $run
+    set run = "$&span"
   end
   wrdata startup_vi{$step}_reference.data v(fout) v(xvfc.c) v(xvfc.vl) v(xvfc.vh) v(xvfc.preset) v(xvfc.x) v(xvfc.gate) v(xvfc.bias_amplifier) v(xvfc.ncas) v(xvfc.pcas) v(xvfc.ptat) v(xvfc.ctat) v(xvfc.divided) v(xvfc.discharge_reference) v(xvfc.lower_bias) v(xvfc.upper_bias) v(xvfc.y)
   meas tran start when v(fout)=$level rise=3

@@ -10,39 +10,47 @@ xvfc vdd 0 vin fout vfc
 cload fout 0 50f
 
 * the run starts in the preset's settled state, as the transfer bench's does
-.ic v(xvfc.timer)={vdd}
+.ic v(xvfc.timer)={vdd} v(xvfc.boost_timer)={vdd} v(xvfc.x)=1.8
 
 .control
 set wr_vecnames
 set wr_singlescale
 
-* short first runs, doubled until they hold three rising edges
-let stop = 2u
-let edges = 0
-while edges < 3
-  tran 1n $&stop
+* short first runs, doubled until they hold three rising edges, at most five of them (2 to 32 us), so
+* that a converter which does not oscillate fails its measures instead of running on
+set stop = 2e-6
+repeat 5
+  tran 1n $stop
   let half = v(vdd)[0] / 2
   set level = "$&half"
   let high = v(fout) gt $level
   let points = length(high)
   let rises = high[1,points - 1] - high[0,points - 2]
   let edges = mean(rises gt 0.5) * (points - 1)
-  let stop = 2 * stop
+  if edges >= 3
+    break
+  end
+  let next = 2 * $stop
+  set stop = "$&next"
 end
 meas tran second when v(fout)=$level rise=2
 meas tran third when v(fout)=$level rise=3
 * two settling and six measured periods after the first rising edge, and three to spare; the run is
-* lengthened until it holds them, since the first periods after the preset may differ from the rest
+* lengthened, at most three times, until it holds them, since the first periods after the preset may
+* differ from the rest
 let span = third + 9 * (third - second)
-let edges = 0
-while edges < 12
-  set run = "$&span"
+set run = "$&span"
+repeat 4
   tran 1n $run
   let high = v(fout) gt $level
   let points = length(high)
   let rises = high[1,points - 1] - high[0,points - 2]
   let edges = mean(rises gt 0.5) * (points - 1)
-  let span = 1.5 * span
+  if edges >= 12
+    break
+  end
+  let span = 1.5 * $run
+  set run = "$&span"
 end
 wrdata supply.data v(fout) i(vsupply)
 .endc

@@ -10,9 +10,11 @@ vvin vin 0 {vi}
 xvfc vdd 0 vin fout vfc
 cload fout 0 50f
 
-* The operating point is taken with the preset timer held at the supply, so that the run starts in the
-* preset's own state, every bias line settled, and the converter starts when the timer runs out.
-.ic v(xvfc.timer)={vdd}
+* The operating point is taken with the preset and boost timers held at the supply, so that the run starts
+* in the preset's own state with A1 boosted and every bias line settled, and the converter starts when the
+* timers run out. X is held at VI as well, because the solver otherwise found states with X near 3 V and
+* both comparators high, which never oscillate, or overflowed R1's body expression on the way.
+.ic v(xvfc.timer)={vdd} v(xvfc.boost_timer)={vdd} v(xvfc.x)={vi}
 
 .control
 set wr_vecnames
@@ -23,34 +25,41 @@ foreach step 0600 0800 1000 1200 1400 1600 1800
   set vi = "$&input"
   alterparam vi = $vi
   reset
-
-  * short first runs, doubled until they hold three rising edges
-  let stop = 2u
-  let edges = 0
-  while edges < 3
-    tran 1n $&stop
+  * short first runs, doubled until they hold three rising edges, at most five of them (2 to 32 us), so
+  * that a converter which does not oscillate fails its measures instead of running on
+  set stop = 2e-6
+  repeat 5
+    tran 1n $stop
     let half = v(vdd)[0] / 2
     set level = "$&half"
     let high = v(fout) gt $level
     let points = length(high)
     let rises = high[1,points - 1] - high[0,points - 2]
     let edges = mean(rises gt 0.5) * (points - 1)
-    let stop = 2 * stop
+    if edges >= 3
+      break
+    end
+    let next = 2 * $stop
+    set stop = "$&next"
   end
   meas tran second when v(fout)=$level rise=2
   meas tran third when v(fout)=$level rise=3
   * two settling and six measured periods after the first rising edge, and three to spare; the run is
-  * lengthened until it holds them, since the first periods after the preset may differ from the rest
+  * lengthened, at most three times, until it holds them, since the first periods after the preset may
+  * differ from the rest
   let span = third + 9 * (third - second)
-  let edges = 0
-  while edges < 12
-    set run = "$&span"
+  set run = "$&span"
+  repeat 4
     tran 1n $run
     let high = v(fout) gt $level
     let points = length(high)
     let rises = high[1,points - 1] - high[0,points - 2]
     let edges = mean(rises gt 0.5) * (points - 1)
-    let span = 1.5 * span
+    if edges >= 12
+      break
+    end
+    let span = 1.5 * $run
+    set run = "$&span"
   end
   wrdata transfer_vi{$step}.data v(fout)
 

@@ -708,7 +708,8 @@ ideal element is inside it. The 50 fF load on ``fout`` is part of each bench.
        transmission gates
    * - window and its hold capacitors
      - window, low_hold, high_hold
-     - the window block, and about 1 pF of MIM from each of VL and VH to vss
+     - the window block, and an 11 x 11 um MIM unit of about 0.25 pF from
+       each of VL and VH to vss
    * - comparators
      - lower, upper
      - the comparator block twice; lower's output is high while C is under
@@ -722,9 +723,11 @@ ideal element is inside it. The 50 fF load on ``fout`` is part of each bench.
        preset_off_inverter, preset_inverter, preset_switch
      - the timer and the gate that holds C at VL
    * - A1's boost
-     - boost_sink, boost_source, boost_switch
+     - boost_sink, boost_source, boost_switch, boost_timer_reset,
+       boost_timer_capacitor, boost_off_inverter, boost_inverter
      - the bias block's second output mirrored into a pfet line whose
-       seven-unit copy is switched into A1's bias diode
+       three-unit copy is switched into A1's bias diode, and the boost's
+       own timer
 
 The V-to-I stage sinks I_F/M from the charging mirror's diode. The charging
 source and the discharging sink reach C through their transmission gates, and
@@ -737,8 +740,14 @@ The hold capacitors are there because each comparator's input pair kicks its
 threshold as C approaches it. The window's string sits about 1.3 MOhm under VH,
 and without them VL and VH moved by 25 to 45 mV in every period, the window
 widened with frequency, and the nonlinearity at tt was 2.8 % (a run of the
-transfer bench's stimulus at commit 1e5e1b9 without the two instances). With
-them the kick lands on 1 pF.
+transfer bench's stimulus at commit 1e5e1b9 without the two instances). The
+holds are a trade between that kick and start-up. Two 15.5 x 15.5 um units
+(about 1 pF) on each threshold gave a nonlinearity of 0.47 % at ss_hot, but the
+string took about 1.3 us to charge them, and the start-up row read 7.44 us at
+ss_hot. One 11 x 11 um unit (about 0.25 pF) gives 0.51 % at ss_hot and costs
+about 2.4 % of K, since the kick widens the window a little more. One 8 x 8 um
+unit gave no shorter start-up at tt (2.12 against 2.11 us), so the 11 um unit
+stays.
 
 The probes ``y`` and ``gate`` are ports of the vtoi block that nothing else
 joins. The table lists them under ``probes``, which the builder accepts for a
@@ -751,8 +760,9 @@ Power-on preset
 While bias-good is low, the timer's transmission gate holds the timer node at
 vdd. When bias-good rises, a 0.5 uA copy of the bias block's second output
 discharges the 0.4 pF timer capacitor, and the preset ends when the node falls
-through the input of a long inverter, about 0.5 us later. While the preset is
-on, the following hold.
+through the input of a long inverter, 0.86 us later at tt. A second timer of
+the same kind, on one 8 x 8 um unit, ends A1's boost 0.29 us after bias-good.
+While the preset is on, the following hold.
 
 .. list-table::
    :header-rows: 1
@@ -768,16 +778,28 @@ on, the following hold.
      - set to charge, through the set input that the lower comparator also
        drives
    * - A1
-     - seven more 0.5 uA units into its bias diode, so that its tail, folding
-       and bleed currents run at eight times their values (review finding 17)
+     - until the boost timer runs out, three more 0.5 uA units into its bias
+       diode, so that its tail, folding and bleed currents run at four times
+       their values (review finding 17); at its running currents for the rest
    * - fout
      - low
 
 At release the preset gate opens as soon as the preset falls, and the charge
 gate closes one gate delay later, because its drive takes the preset through
 one more gate. The first half period then starts from VL, and the first rising
-edge of ``fout`` ends it. The boost also scales the bleed at X, which the plan
-does not ask for, because the bleed is a copy of the same bias diode.
+edge of ``fout`` ends it.
+
+The boost differs from the plan, which raises A1's currents about eight times
+until the release. At eight times up to the release, A1 was still recovering
+from the step in its currents when C was let go. At tt and VI = 0.8 V, X stood
+at 1.37 V, 0.57 V above VI, just after the release, the first three periods
+ran 82, 68 and 11 % short of the settled one, and the fourth, the first that
+the transfer bench measures, ran 0.9 % long. With four times, ended by its own
+timer 0.57 us before the release, the first period runs 0.58 % long and the
+second 0.03 %. Both runs started from the transfer bench's operating point,
+on the table at commit 9105770 and on this table. The boost also scales the bleed
+at X, which the plan does not ask for, because the bleed is a copy of the same
+bias diode.
 
 Frequency measurement
 ---------------------

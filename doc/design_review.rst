@@ -427,14 +427,19 @@ with 40/5 or 80/2 mirrors.
      - Blocks the start-up row at VI = 1.8 V.
      - A1's tail and folding currents are raised about eight times while the
        preset is on, and the preset releases a fixed delay after bias-good.
-     - While the preset of the ``vfc`` table is on, A1's bias diode takes
-       seven more units of current, so that its tail, folding and bleed
-       currents run at eight times their running values. A timer started at
-       bias-good sets the release. The startup bench's row
-       ``startup_release_amplifier`` requires X - VI at release within 2 mV
-       of the settled run's (step 4c). The run with M7's gate started
-       at each rail is not built yet. It comes with the crossings of step 4d
-       (issue "Line and spread on the VFC schematic").
+     - While the preset of the ``vfc`` table is on, A1's bias diode first
+       takes three more units of current, so that its tail, folding and
+       bleed currents run at four times their running values, and a second
+       timer ends that boost 0.29 us after bias-good, about 0.57 us before
+       the release at tt. Eight times up to the release, as the fix reads,
+       left A1 recovering when C was let go, and the first periods ran up to
+       82 % short (design description, section Power-on preset). A timer
+       started at bias-good sets the release. The startup bench prints X - VI
+       at release against the settled run's as ``release_amplifier_mv``,
+       which no row holds; the row ``startup`` misses while A1 has not
+       settled (step 4c). The run with M7's gate started at each rail is not
+       built yet. It comes with the crossings of step 4d (issue "Line and
+       spread on the VFC schematic").
    * - 18
      - Large matched mirrors on sub-microamp lines are slow to settle. A pfet
        mirror of 196 um2 devices stepped to 1 uA reached 1 % in 1.8 us,

@@ -58,8 +58,18 @@ def test_the_preset_holds_both_switches_open_and_the_latch_set():
         assert sorted((table[drive].nets["a"], table[drive].nets["b"])) == sorted((latch, "preset"))
         assert table[drive].params["wiring"] == "nor2"
     assert sorted((table["set_gate"].nets["a"], table["set_gate"].nets["b"])) == ["below", "preset"]
-    assert table["boost_switch"].nets["en"] == "preset"
     assert table["boost_switch"].nets["b"] == table["vtoi"].nets["bias"]
+
+
+def test_the_boost_ends_on_its_own_timer_started_with_the_preset():
+    table = instances()
+    assert table["boost_switch"].nets["en"] == "boost_on" == table["boost_inverter"].nets["y"]
+    assert table["boost_switch"].nets["en_b"] == "boost_off" == table["boost_off_inverter"].nets["y"]
+    assert table["boost_off_inverter"].nets["a"] == "boost_timer" == table["boost_timer_reset"].nets["b"]
+    for key in ("en", "en_b"):
+        assert table["boost_timer_reset"].nets[key] == table["timer_reset"].nets[key]
+    assert "boost_timer" in table["boost_sink"].nets.values()
+    assert table["boost_timer_capacitor"].nets["top"] == "boost_timer"
 
 
 def test_the_switch_drives_open_the_right_gates():
