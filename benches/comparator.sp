@@ -4,11 +4,11 @@ comparator bench: tail floor, gain ceiling, delay at both thresholds and input c
 
 * operating point from arrangelib/sizing/sized.toml at tt
 .param vdd = 1.8
-.param is1 = 0.672757u
+.param is1 = 0.672194u
 .param r1 = 399.978k
 .param vy = 0.45
 .param ratio = 2
-.param cint = 0.56065p
+.param cint = 0.53289p
 .param ilow = {(is1 + (0.6 - vy) / r1) / ratio}
 .param ihigh = {(is1 + (1.8 - vy) / r1) / ratio}
 .param slow = {ilow / cint}

@@ -44,9 +44,13 @@ foreach step 0600 1200 1800
   meas tran second when v(fout)=$level rise=2
   meas tran third when v(fout)=$level rise=3
   let span = third + 9 * (third - second)
+  * at most a thousandth of the period a step: against 0.1 ns at ff_cold and VI = 1.8 V, a fixed step
+  * of 1 ns read the frequency 1.5 % high and one of 0.25 ns 0.24 % high
+  let limit = (third - second) / 1000
+  set maximum = "$&limit"
   set run = "$&span"
   repeat 4
-    tran 1n $run
+    tran 1n $run 0 $maximum
     let high = v(fout) gt $level
     let points = length(high)
     let rises = high[1,points - 1] - high[0,points - 2]
@@ -69,7 +73,7 @@ foreach step 0600 1200 1800
   * power-up: the row's 2 us and six settled periods past the ramp, and at least 4 us
   alterparam settled = 0
   reset
-  tran 1n $power_up_run uic
+  tran 1n $power_up_run 0 $maximum uic
   wrdata startup_vi{$step}_powerup.data v(fout) v(xvfc.c) v(xvfc.vl) v(xvfc.vh) v(xvfc.preset) v(xvfc.x) v(xvfc.gate) v(xvfc.bias_amplifier) v(xvfc.ncas) v(xvfc.pcas) v(xvfc.ptat) v(xvfc.ctat) v(xvfc.divided) v(xvfc.discharge_reference) v(xvfc.lower_bias) v(xvfc.upper_bias) v(xvfc.y)
 end
 .endc

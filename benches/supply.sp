@@ -39,9 +39,13 @@ meas tran third when v(fout)=$level rise=3
 * lengthened, at most three times, until it holds them, since the first periods after the preset may
 * differ from the rest
 let span = third + 9 * (third - second)
+* at most a thousandth of the period a step: against 0.1 ns at ff_cold and VI = 1.8 V, a fixed step
+* of 1 ns read the frequency 1.5 % high and one of 0.25 ns 0.24 % high
+let limit = (third - second) / 1000
+set maximum = "$&limit"
 set run = "$&span"
 repeat 4
-  tran 1n $run
+  tran 1n $run 0 $maximum
   let high = v(fout) gt $level
   let points = length(high)
   let rises = high[1,points - 1] - high[0,points - 2]

@@ -801,6 +801,61 @@ on the table at commit 9105770 and on this table. The boost also scales the blee
 at X, which the plan does not ask for, because the bleed is a copy of the same
 bias diode.
 
+Start-up
+~~~~~~~~
+
+The start-up row misses on the schematic; its figures are in the table of
+the VFC's rows below. What is left is the bias block's pfet cascode line,
+pcas. The core's start-up device pulls pcas to about 0.2 V while the core
+starts, and pcas then climbs back through the Vsg of a 0.5/7 um diode that
+carries only the CTAT current, against 48 cascode gates of 398.5 um2 in all.
+It comes back with a time constant of 0.5 to 0.6 us, and VH follows its error
+almost one for one. In the start-up bench at tt and
+VI = 0.6 V on the table of commit cf18422, pcas sat 223, 98 and 36 mV low at
+0.6, 1.0 and 1.5 us after the ramp, and VH 234, 101 and 33 mV high. VL follows
+by about half as much, so the window is a few per cent wide for the first
+microsecond after the release.
+
+Each change below was run with the start-up bench, and with the bias, window
+and operating-point benches where it touched the bias block. The first two
+are in the table. The others were run on copies of the table and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - hold capacitors from about 1 pF to about 0.25 pF on each threshold
+     - t_steady at ss_hot from 7.44 to 2.69 us
+   * - A1's boost from eight times to the release to four times, ended
+       0.57 us before it
+     - t_steady 2.11, 2.34 and 1.94 us at tt, ss_hot and ff_cold, with a
+       fixed 1 ns step
+   * - hold capacitors of about 0.13 pF
+     - t_steady at tt 2.12 against 2.11 us; VH overshoots further while the
+       bias starts
+   * - start-up pull on pcas through a 0.5/12 um device, so that it dips less
+     - the core overshoots, and VL and VH reach 1.6 and 1.77 V at ss_hot
+       and VI = 0.6 V
+   * - pcas at four times the CTAT current, from a four-unit copy
+     - bias-good 1.27, 0.95 and 4.24 us after the ramp at tt, ss_hot and
+       ff_cold, against 0.5 us, because the larger copy loads the CTAT line
+   * - a 0.25 uA PTAT share added to the pcas diode's current, with two, three
+       or four diode units
+     - the bias settles within 1 % 0.63 to 0.85 us after the ramp, against
+       1.20 to 1.83 us, and bias-good comes 0.13 to 0.17 us after it; but
+       window_cascode reads -66, -12 and +27 mV at ss_hot, and with four
+       units operating_point_headroom reads 23.2 mV at ff_cold, in the
+       window's CTAT feed, against 50 mV
+
+The PTAT share is the only change that brought pcas near the budget's start-up
+line, and it moves pcas with temperature the wrong way for both of the
+window's margins, which is why pcas hangs on the CTAT current. The mend that
+remains is a pcas line with less gate on it, or a diode with more current
+whose temperature drift matches the CTAT one. That work belongs with the
+crossings' start-up mend (issue "The crossings closed on the schematic").
+
 Frequency measurement
 ---------------------
 
@@ -842,10 +897,19 @@ missing or garbled file, and prints each step's two frequencies in lines that
 signoff does not read as figures. The reader takes ngspice raw files, binary or
 ascii, as well as ``wrdata`` files.
 
-Run lengths come from counts of periods. A short first run gives the period
-from its third and fourth rising edges, and the measured run lasts 9.5 of
-those periods at a step of at most a 2000th of one. The behavioural oscillator
-of the tests runs this way.
+Run lengths come from counts of periods. The behavioural oscillator of the
+tests takes the period from the third and fourth rising edges of a short first
+run, and its measured run lasts 9.5 of those periods at a step of at most a
+2000th of one. The VFC's decks double a short first run, at most five times
+from 2 us, until it holds three rising edges, and take the period from the
+second and third. The measured run lasts until the third edge and nine periods
+more, and is lengthened by half, at most three times, until it holds twelve
+rising edges. Its step is at most a thousandth of the period. Against a run at
+a fixed 0.1 ns step at ff_cold and VI = 1.8 V, a fixed step of 1 ns read the
+frequency 1.5 % high, one of 0.25 ns 0.24 % high, and a thousandth of the
+period 0.24 % high. At a fixed share of the period the error is nearly the same
+fraction of F at every step, so it raises K slightly and leaves the
+nonlinearity alone.
 
 The measurement is checked against figures it was not written from. Synthetic
 square waves of 4.0 to 8.0 periods in 0.05 steps read within 0.1 % by both

@@ -181,7 +181,7 @@ def test_every_target_missing_or_wrong_fails(tmp_path, section, name, value, mes
 
 @pytest.mark.parametrize("section,name,value,message", [
     ("loop", "mirror_ratio", "2.5", "whole number"), ("loop", "delay_loss_most", "1.2", "fraction below 1"),
-    ("loop", "delay_loss", "0.14", "must be between"), ("loop", "delay_loss", "0.105", "must be between"),
+    ("loop", "delay_loss", "0.152", "must be between"), ("loop", "delay_loss", "0.072", "must be between"),
     ("published", "vh_v", "0.22", "must be below"), ("loop", "input_high_v", "0.5", "must be below"),
     ("resistor", "width_um", "0.7", "not a kit width")])
 def test_targets_out_of_order_fail(tmp_path, section, name, value, message):
@@ -226,7 +226,7 @@ def test_the_sized_point_meets_the_plan(passives, targets, limits):
     sized = tomllib.loads(SIZED.read_text())
     assert sized["resarray"] == {"width": 0.69, "length": point.resistor_length, "units": 8}
     assert sized["caparray"]["w"] == point.capacitor_side and sized["caparray"]["dummies"] is False
-    assert point.sensitivity(passives, loss=0.067) == pytest.approx(2.6, rel=0.005)
+    assert point.sensitivity(passives, loss=0.113) == pytest.approx(2.6, rel=0.005)
     assert point.r1(passives) == pytest.approx(400e3, rel=0.002)
     for model in ("simulated", "silicon"):
         least, greatest = extremes(point, passives, targets["loop"], [-40.0, 27.0, 125.0], model)
@@ -239,18 +239,18 @@ def test_one_point_by_hand(passives, targets):
     # their 25 C
     r1 = 8 * (2000 * (15.85 - 0.0592) / 0.634 + 2 * 188.2 / 2.044 * (1 - 4.3e-4 * 2 - 1.3e-5 * 4))
     assert point.r1(passives) == pytest.approx(r1, rel=1e-9)
-    # two 10.53 um units at 2 fF/um2 on 10.68 um a side, then 104.4 fF of comparators and node
-    capacitance = 2 * 2.0 * 10.68**2 * 1e-15 + 104.4e-15
+    # two 10.2 um units at 2 fF/um2 on 10.35 um a side, then 104.4 fF of comparators and node
+    capacitance = 2 * 2.0 * 10.35**2 * 1e-15 + 104.4e-15
     assert point.capacitance(passives) == pytest.approx(capacitance, rel=1e-9)
-    assert point.sensitivity(passives, loss=0.067) == pytest.approx(
-        0.933 / (2 * 2 * capacitance * 0.4 * r1) / 1e6, rel=1e-9)
+    assert point.sensitivity(passives, loss=0.113) == pytest.approx(
+        0.887 / (2 * 2 * capacitance * 0.4 * r1) / 1e6, rel=1e-9)
     # ss_hot: sheet 2300 and heads 1.125 times, at 125 C with the heads' own coefficient; MIM at 2.23 fF/um2
     # with 0.245 um added to each side; the window 1.2e-3/K wider
     heads = 2 * 188.2 / 2.044 * 1.125 * (1 - 4.3e-4 * 100 - 1.3e-5 * 100**2)
     r1_hot = 8 * (2300 * (15.85 - 0.0592) / 0.634 + heads)
-    capacitance_hot = capacitance * (2.23 * 10.775**2) / (2.0 * 10.68**2)
+    capacitance_hot = capacitance * (2.23 * 10.445**2) / (2.0 * 10.35**2)
     width_hot = 0.4 * (1 + 1.2e-3 * 98)
-    hand = 0.912 * 0.95 / (2 * 2 * capacitance_hot * width_hot * r1_hot) / 1e6
+    hand = 0.849 * 0.95 / (2 * 2 * capacitance_hot * width_hot * r1_hot) / 1e6
     assert corner_sensitivity(point, passives, targets["loop"], Corner("ss_hot", "high", "high", 125.0))[0] == \
         pytest.approx(hand, rel=1e-6)
     # silicon: the body's -1.47e-3 - 5e-7 x 2300 per K and 2.7e-6 per K2 about 25 C
