@@ -96,6 +96,36 @@ plan's point, 2 M C (VH - VL) = 0.96e-12 F.V sized for the equation's K, reads
 1.479 MHz/V at ss_hot once the delay loss is entered, and 1.700 MHz/V without
 it. A test of the sizing keeps that case failing.
 
+Once the VFC ran, the sizing inputs took measured figures in place of the
+feasibility run's, and the point was sized again with the same command. The
+comparators' gates are the comparator bench's input capacitance at tt, 39.71 fF
+each. The delay loss is the transfer bench's K on the VFC schematic against the
+equation with the sized R1, the effective C and the window bench's width at
+each corner. It includes the comparators' kick on the hold capacitors, which
+widens the window a little. At commit cf18422 it was 0.113 at tt, 0.073 at
+ss_hot and 0.151 at ff_cold, and the point in ``sized.toml`` at commit 196fd00
+is as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value at tt, 27 C
+   * - MIM part of C
+     - 428.5 fF, two 10.2 x 10.2 um units in one row with no dummies
+   * - C with the comparators' 79.4 fF and the node's 25 fF
+     - 532.9 fF
+   * - Is1
+     - 0.6722 uA
+   * - K
+     - 2.601 MHz/V as the loop runs, 2.932 MHz/V by the equation
+   * - least and greatest K, simulated model
+     - 1.622 MHz/V (res high, cap high, 125 C) and 4.179 MHz/V (res low,
+       cap low, -40 C)
+   * - least and greatest K, silicon model
+     - 1.668 and 4.324 MHz/V
+
 Blocks
 ------
 
@@ -314,7 +344,10 @@ Figures at the lock corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below are from ``signoff run signoff/vfc.toml --only spec`` at
-commit 5e9999e, on the schematics. The comparator rows run at 1.62, 1.8 and
+commit 5e9999e, on the schematics, except the comparator bench's. Its ramps
+follow the sized point, which was sized again twice since, and its figures
+are from ``signoff sim signoff/vfc.toml comparator --corner
+tt,ss_hot,ff_cold --schematic`` at commit 196fd00. The comparator rows run at 1.62, 1.8 and
 1.98 V, the others at the corner's supply. Delay fractions are of the half
 period. ``bias_settle`` is a stretch row, printed and not held.
 
@@ -334,74 +367,73 @@ period. ``bias_settle`` is a stretch row, printed and not held.
    * - comparator_floor_margin (mV)
      - 124
      - 127.6
-     - 131.3
-     - 154
-     - 158.6
+     - 131.4
+     - 154.1
+     - 159.4
      - 163.2
-     - 105
+     - 105.3
      - 108.7
-     - 111.4
+     - 112
    * - comparator_ceiling_margin (mV)
-     - 314.6
-     - 496.9
+     - 315.2
+     - 497
      - 677.8
-     - 264
+     - 264.5
      - 446.3
-     - 627.2
+     - 627.3
      - 349.1
      - 531.3
      - 712.1
    * - comparator_delay_high_slow (fraction)
-     - 0.06681
-     - 0.06421
-     - 0.06163
-     - 0.06247
-     - 0.05969
-     - 0.05729
-     - 0.06869
-     - 0.0661
-     - 0.06403
+     - 0.06633
+     - 0.06372
+     - 0.06143
+     - 0.06228
+     - 0.0592
+     - 0.0571
+     - 0.06819
+     - 0.06563
+     - 0.06353
    * - comparator_delay_high_fast (fraction)
-     - 0.08859
-     - 0.08266
-     - 0.08059
-     - 0.08712
-     - 0.08208
-     - 0.08003
-     - 0.08981
-     - 0.08386
-     - 0.08181
+     - 0.08707
+     - 0.0826
+     - 0.08057
+     - 0.08609
+     - 0.08206
+     - 0.07983
+     - 0.08975
+     - 0.08382
+     - 0.0818
    * - comparator_delay_low_slow (fraction)
-     - 0.06941
-     - 0.0668
-     - 0.06421
-     - 0.06486
-     - 0.06176
-     - 0.0595
-     - 0.07146
-     - 0.06875
-     - 0.06661
+     - 0.06922
+     - 0.06631
+     - 0.06372
+     - 0.06437
+     - 0.06129
+     - 0.05917
+     - 0.07128
+     - 0.06869
+     - 0.06612
    * - comparator_delay_low_fast (fraction)
-     - 0.09063
-     - 0.0866
-     - 0.08276
-     - 0.09006
-     - 0.08599
-     - 0.08208
-     - 0.09276
-     - 0.08781
-     - 0.08573
+     - 0.09061
+     - 0.08658
+     - 0.0826
+     - 0.0897
+     - 0.08418
+     - 0.08205
+     - 0.09183
+     - 0.0878
+     - 0.08383
    * - comparator_input_capacitance (fF)
      - 
-     - 39.71
+     - 39.73
      - 
      - 
-     - 38.26
+     - 38.28
      - 
      - 
-     - 41.24
+     - 41.26
      - 
-
 
 .. list-table:: amplifier bench
    :header-rows: 1
@@ -658,8 +690,9 @@ operating-point headroom miss. The comparator's input capacitance is 38 to
 when the VFC is assembled. No bias line meets the 0.3 us start-up line of the
 budget, which the preset's speed-up is to serve. The mismatch of the reference
 and the comparators is estimated by hand only. Several rows pass by little at
-ff_cold: the lower comparator's fast delay (0.0928 against 0.093), the output
-current (24.8 % against 25 %) and the floor margin at 1.62 V (105 mV).
+ff_cold: the lower comparator's fast delay (0.0918 against 0.093 at 1.62 V),
+the output current (24.8 % against 25 %) and the floor margin at 1.62 V
+(105 mV).
 
 VFC
 ---
@@ -855,6 +888,95 @@ window's margins, which is why pcas hangs on the CTAT current. The mend that
 remains is a pcas line with less gate on it, or a diode with more current
 whose temperature drift matches the CTAT one. That work belongs with the
 crossings' start-up mend (issue "The crossings closed on the schematic").
+
+Figures
+~~~~~~~
+
+The VFC's rows below are from ``signoff run signoff/vfc.toml``, run whole as
+CI runs it, on a fresh clone at commit 196fd00, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - sensitivity (MHz/V)
+     - 2.566
+     - 1.837
+     - 3.560
+     - 1.5 to 4.5
+   * - nonlinearity (% of span)
+     - 0.712
+     - 0.630
+     - 0.689
+     - at most 1.0
+   * - frequency_crosscheck (%)
+     - 0.073
+     - 0.072
+     - 0.040
+     - at most 1.0
+   * - supply_current (uA)
+     - 43.60
+     - 43.46
+     - 46.85
+     - at most 60
+   * - startup (us)
+     - 2.907
+     - 2.067
+     - 1.884
+     - at most 2.0
+   * - startup_settled_match (%)
+     - 0.073
+     - 0.278
+     - 0.027
+     - at most 0.2
+   * - startup_release_capacitor (mV)
+     - -3.22
+     - -0.51
+     - -4.84
+     - at most 10
+   * - startup_release_window (mV)
+     - 228.9
+     - 142.3
+     - 285.1
+     - at most 2
+   * - startup_release_lines (%)
+     - 34.36
+     - 35.31
+     - 33.96
+     - at most 0.25
+
+The transfer rows and the supply row hold at the three corners. The start-up
+rows miss as described under Start-up. At tt the start-up figure comes from
+VI = 0.6 V, where the steady part begins 2.91 us after the ramp. At 1.2 and
+1.8 V it begins 2.00 and 2.02 us after it.
+
+Hand checks
+~~~~~~~~~~~
+
+F at VI = 1.2 V and tt by the equation, with the sized R1 (399.98 kOhm), Is1
+(0.6722 uA), VY (0.45 V), M = 2, the effective C (532.9 fF), the window
+bench's width at tt (0.4057 V) and the measured delay loss at tt (0.113), is
+
+  F = (1 - 0.113) (Is1 + (1.2 - VY) / R1) / (2 M C (VH - VL)) = 2.613 MHz,
+
+against 2.735 MHz in the run above. The equation reads 4.5 % low, outside the
+3 % that the check allows. The delay loss was taken from K, and the kick on the
+hold capacitors costs the slope more than the middle of the range, so the loss
+that fits K overstates the loss at 1.2 V. With the 0.067 of the point sized
+before the holds were made smaller, the same equation gave 2.650 MHz against
+2.679 MHz from the transfer bench at commit 69e3cfa, 1.1 % low. The miss is listed as ``case:frequency_hand_check``.
+
+The supply figure at tt, 43.60 uA, is 17.8 % over the budget's 37 uA, outside
+the 15 % of the check. The budget gives the two comparators 13 uA for tails of
+3 I_F/M each, while each comparator here draws 6 I_F/M from vdd, 24.3 uA for
+both at VI = 1.8 V with I_F/M = 2.024 uA. With that line in place of the
+budget's, the branches sum to 48.3 uA, and the figure is 9.7 % under it. The
+miss against the budget is listed as ``case:supply_budget``.
 
 Frequency measurement
 ---------------------
