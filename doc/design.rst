@@ -777,10 +777,11 @@ transfer bench's stimulus at commit 1e5e1b9 without the two instances). The
 holds are a trade between that kick and start-up. Two 15.5 x 15.5 um units
 (about 1 pF) on each threshold gave a nonlinearity of 0.47 % at ss_hot, but the
 string took about 1.3 us to charge them, and the start-up row read 7.44 us at
-ss_hot. One 11 x 11 um unit (about 0.25 pF) gives 0.51 % at ss_hot and costs
-about 2.4 % of K, since the kick widens the window a little more. One 8 x 8 um
-unit gave no shorter start-up at tt (2.12 against 2.11 us), so the 11 um unit
-stays.
+ss_hot. With one 11 x 11 um unit (about 0.25 pF) the same transfer bench, at
+its fixed 1 ns step of the time, read 0.51 % at ss_hot and K 2.4 % lower, since
+the kick widens the window a little more. One 8 x 8 um unit gave no shorter
+start-up at tt (2.12 against 2.11 us), so the 11 um unit stays. The figures of
+the table as it stands are under Figures below.
 
 The probes ``y`` and ``gate`` are ports of the vtoi block that nothing else
 joins. The table lists them under ``probes``, which the builder accepts for a
