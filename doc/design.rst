@@ -839,16 +839,26 @@ Start-up
 ~~~~~~~~
 
 The start-up row misses on the schematic; its figures are in the table of
-the VFC's rows below. What is left is the bias block's pfet cascode line,
-pcas. The core's start-up device pulls pcas to about 0.2 V while the core
-starts, and pcas then climbs back through the Vsg of a 0.5/7 um diode that
-carries only the CTAT current, against 48 cascode gates of 398.5 um2 in all.
-It comes back with a time constant of 0.5 to 0.6 us, and VH follows its error
-almost one for one. In the start-up bench at tt and
+the VFC's rows below. Two parts of the VFC are slow, the bias block's pfet
+cascode line, pcas, and the window itself.
+
+The core's start-up device pulls pcas to about 0.2 V while the core starts,
+and pcas then climbs back through the Vsg of a 0.5/7 um diode that carries
+only the CTAT current, against 48 cascode gates of 398.5 um2 in all. It comes
+back with a time constant of 0.5 to 0.6 us. In the start-up bench at tt and
 VI = 0.6 V on the table of commit cf18422, pcas sat 223, 98 and 36 mV low at
-0.6, 1.0 and 1.5 us after the ramp, and VH 234, 101 and 33 mV high. VL follows
-by about half as much, so the window is a few per cent wide for the first
-microsecond after the release.
+0.6, 1.0 and 1.5 us after the ramp, and VH 234, 101 and 33 mV high.
+
+The window is a current-fed string of about 1.5 MOhm, 0.80 MOhm under VL and
+0.74 MOhm from VL to VH, with a 0.25 pF hold on each threshold and, while the
+preset is on, C on VL as well. Its slow mode is about 1.1 us during the preset
+and about 0.7 us after it. A power-up run at tt and VI = 0.6 V on a copy of
+the netlist at commit 072243d, with the window's ptat, ctat and pcas inputs
+driven by ideal sources at their settled values, shows the window alone: VH -
+VL was 20.6, 10.3 and 3.2 % under its settled value 1.0, 1.5 and 2.0 us after
+the ramp. The window by itself therefore misses the row at tt, and the plan's
+budget, in which the bias and reference settle within 0.5 us of the ramp,
+does not hold for a 1 uA window carrying these capacitors.
 
 Each change below was run with the start-up bench, and with the bias, window
 and operating-point benches where it touched the bias block. The first two
@@ -885,10 +895,64 @@ are in the table. The others were run on copies of the table and not kept.
 
 The PTAT share is the only change that brought pcas near the budget's start-up
 line, and it moves pcas with temperature the wrong way for both of the
-window's margins, which is why pcas hangs on the CTAT current. The mend that
-remains is a pcas line with less gate on it, or a diode with more current
-whose temperature drift matches the CTAT one. That work belongs with the
-crossings' start-up mend (issue "The crossings closed on the schematic").
+window's margins, which is why pcas hangs on the CTAT current.
+
+A second set of changes was run on copies of the table at commit 072243d and
+not kept. Each is a power-up run of the start-up bench's stimulus at VI =
+0.6 V, a 1 us ramp from 0 V and a fixed 1 ns step, 6 to 7 us long. Its t_steady
+is taken against the mean of the run's last three periods, not against the
+transfer bench's frequency as the row takes it, so the table as it stands reads
+2.04, 2.07 and 1.88 us at tt, ss_hot and ff_cold here. At tt the period that
+starts 2.04 us after the ramp is 0.67 % longer than the run's last ones, and
+more than 1 % off the transfer bench's frequency, which is why the row reads
+2.91 us there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - a second pcas diode of four 0.5/7 um units and a sink of four times a
+       CTAT copy, both switched onto pcas while the preset is on
+     - t_steady 2.92, 3.03 and 1.85 us at tt, ss_hot and ff_cold. pcas is
+       56 mV low at the release at tt instead of 222 mV, but the sink copies the
+       CTAT line's dip during the core's start-up, the feeds run higher, and
+       VL is 152 mV high 0.75 us after the ramp instead of 59 mV
+   * - the same with twelve units
+     - t_steady 2.91 us at tt and 2.73 us at ff_cold; at ss_hot the sink's copy
+       of the CTAT dip pulls pcas 571 mV low, and no steady period starts
+       within the 7 us run
+   * - the window at twice its current, feeds doubled and the string repeated
+     - t_steady 2.04 us at tt, the only corner run; the window is faster but the added cascode gates
+       leave pcas 55 mV low 1.5 us after the ramp, against 36 mV
+   * - the window at three times its current
+     - bias-good comes late, the preset releases 1.30 us after the ramp, and
+       no steady period starts within the 6 us run at tt
+   * - the window at twice its current with the four-unit pcas diode
+     - t_steady 1.94 us at tt, the only corner run
+   * - one 0.25 pF hold between VH and VL instead of one on each to vss
+     - t_steady 2.15 us at tt, the only corner run, and the settled frequency
+       5.5 % lower, because the kick now meets only the gates on each threshold;
+       1.98 us with the four-unit pcas diode
+   * - holds of 8 x 8 and 6 x 6 um with the four-unit pcas diode
+     - t_steady 2.02 and 2.01 us at tt, the only corner run, and the settled frequency 1.4 and
+       2.7 % lower than with the 11 x 11 um holds
+   * - the preset timer on one 10 x 10 um unit instead of two, so that the
+       release comes 0.3 us earlier
+     - t_steady 2.79, 1.94 and 2.62 us at tt, ss_hot and ff_cold; at tt and
+       ff_cold the periods that start 1.91 and 1.78 us after the ramp are
+       still 2.1 and 1.3 % long, since the window has not settled either way
+
+None of these clears 2 us at every corner with margin. The window's time
+constant sets the floor: bringing VH - VL from tens of per cent to within
+0.5 % takes about four of its slow time constants, 2.5 to 3 us, whatever the
+bias lines do. The mends that remain change the plan. The window can run at
+several microamps on a string of a few hundred kOhm, fed from bias lines that
+carry that current, so that it stays within the budget's 0.3 us line. Or the
+preset can leave VL unloaded by C and bring C to VL some other way. Both
+belong with the crossings' start-up mend (issue "The crossings closed on the
+schematic"), which reopens the bias block and the window.
 
 Figures
 ~~~~~~~

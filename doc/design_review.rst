@@ -469,8 +469,9 @@ with 40/5 or 80/2 mirrors.
        at least 4 us past the ramp.
      - The startup bench compares its run's late frequency with the transfer
        bench's figure in the row ``startup_settled_match`` (step 4c). The
-       fault ``startup_slow_line``, 3 pF on one bias mirror's gate line, must
-       fail the row ``startup``.
+       fault ``startup_slow_line``, 3 pF on pcas, the bias mirrors' pfet
+       cascode gate line, must fail the row ``startup``. It cannot be judged
+       while the row misses without it, and is listed in ``signoff/pending``.
 
 Closing an entry
 ----------------
