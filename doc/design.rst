@@ -860,6 +860,18 @@ the ramp. The window by itself therefore misses the row at tt, and the plan's
 budget, in which the bias and reference settle within 0.5 us of the ramp,
 does not hold for a 1 uA window carrying these capacitors.
 
+In the same kind of run, a window at twice its current, with its feeds doubled
+and its string repeated, and with 8 x 8 um holds, settles within the first
+period after the release: t_steady is 1.00 us at tt, and the settled frequency
+0.6 % under that of the table as it stands. With the bias lines real, that
+window reads 2.05 us, because the lines are then the slow part. At the settled
+point F moves by 0.53 % for 20 mV on the window's pcas input and by 1.3 % for
+2 mV on its ctat input, so the CTAT line has to settle to about 1 mV. Its tail
+follows pcas through the cascodes. On that window, ctat was 8.1, 4.8 and 2.5 mV
+high while pcas was 198, 159 and 98 mV low, 0.8, 1.0 and 1.25 us after the
+ramp. pcas climbs from the start-up pull at about 0.5 V/us, the rate at which
+its diode charges the line.
+
 Each change below was run with the start-up bench, and with the bias, window
 and operating-point benches where it touched the bias block. The first two
 are in the table. The others were run on copies of the table and not kept.
@@ -938,6 +950,14 @@ more than 1 % off the transfer bench's frequency, which is why the row reads
    * - holds of 8 x 8 and 6 x 6 um with the four-unit pcas diode
      - t_steady 2.02 and 2.01 us at tt, the only corner run, and the settled frequency 1.4 and
        2.7 % lower than with the 11 x 11 um holds
+   * - the window at twice its current with 8 x 8 um holds, and an eight-unit
+       pcas diode with its sink switched on from the end of A1's boost to the
+       release
+     - t_steady 3.96 and 1.96 us at tt and ss_hot, and no steady period within
+       the 6 us run at ff_cold. The CTAT copy that sets the sink's current is
+       still 14 mV high when the diode switches on at tt, so the diode holds
+       pcas 166 mV above its settled value, the starved cascodes pull the PTAT
+       line 40 mV low, and the window follows
    * - the preset timer on one 10 x 10 um unit instead of two, so that the
        release comes 0.3 us earlier
      - t_steady 2.79, 1.94 and 2.62 us at tt, ss_hot and ff_cold; at tt and
@@ -945,14 +965,16 @@ more than 1 % off the transfer bench's frequency, which is why the row reads
        still 2.1 and 1.3 % long, since the window has not settled either way
 
 None of these clears 2 us at every corner with margin. The window's time
-constant sets the floor: bringing VH - VL from tens of per cent to within
-0.5 % takes about four of its slow time constants, 2.5 to 3 us, whatever the
-bias lines do. The mends that remain change the plan. The window can run at
-several microamps on a string of a few hundred kOhm, fed from bias lines that
-carry that current, so that it stays within the budget's 0.3 us line. Or the
-preset can leave VL unloaded by C and bring C to VL some other way. Both
-belong with the crossings' start-up mend (issue "The crossings closed on the
-schematic"), which reopens the bias block and the window.
+constant sets one floor: bringing VH - VL from tens of per cent to within
+0.5 % takes about four of its slow time constants, 2.5 to 3 us. pcas sets the
+other, since it leaves the CTAT line millivolts off for a microsecond after
+the ramp. The mend therefore has two parts, a faster window, for which twice
+the current with 0.13 pF holds is enough on ideal inputs, and a pcas line
+that comes back from the start-up pull within about 20 mV by the release
+without a helper that rides on the CTAT line's own settling. The second part
+reopens the bias block's start-up, and the window's extra feeds load the PTAT
+and CTAT lines, so both belong with the crossings' start-up mend (issue "The
+crossings closed on the schematic").
 
 Figures
 ~~~~~~~
