@@ -958,23 +958,51 @@ more than 1 % off the transfer bench's frequency, which is why the row reads
        still 14 mV high when the diode switches on at tt, so the diode holds
        pcas 166 mV above its settled value, the starved cascodes pull the PTAT
        line 40 mV low, and the window follows
+   * - the pcas diode at four units on four times the CTAT current, its sink's
+       output and its drop at four units as well, with 8 x 8 um holds and the
+       preset timer on two 12 x 12 um units
+     - ``signoff run signoff/vfc.toml --only spec`` on a copy of the tables
+       read t_steady 1.373, 1.419 and 1.345 us and a settled match of 0.150,
+       0.108 and 0.038 % at tt, ss_hot and ff_cold. The bias bench, which
+       hangs only the window on pcas, then read bias-good 0.709, 0.588 and
+       4.893 us after the ramp against 0.147, 0.160 and 0.501 us, the window
+       bench's line rows read 256 %/V at ff_cold, and the nonlinearity rose to
+       0.910 %. With three units bias-good alone is 0.72 to 0.78 us, and the
+       VFC reads 2.27 us at ss_hot
+   * - the same four-unit diode with the start-up pull on pcas held until a
+       copy of the CTAT current pulls a second sense node low
+     - bias-good alone 1.09 to 1.38 us, and the VFC's t_steady 3.04 to 3.77 us
+       at VI = 0.6 V, since the CTAT line then comes up slowly under a pcas
+       held at 0.14 V
+   * - three extra pcas diode units and their sink switched onto pcas by
+       bias-good
+     - bias-good alone 0.14 to 0.16 us, but pcas then overshoots by 190 mV,
+       the VFC reads 2.07 and 2.27 us at ff_cold and ss_hot, and at tt its
+       settled reference run did not reach the normal oscillation
    * - the preset timer on one 10 x 10 um unit instead of two, so that the
        release comes 0.3 us earlier
      - t_steady 2.79, 1.94 and 2.62 us at tt, ss_hot and ff_cold; at tt and
        ff_cold the periods that start 1.91 and 1.78 us after the ramp are
        still 2.1 and 1.3 % long, since the window has not settled either way
 
-None of these clears 2 us at every corner with margin. The window's time
+None of these clears 2 us at every corner with margin and keeps the bias
+block's own rows. The window's time
 constant sets one floor: bringing VH - VL from tens of per cent to within
 0.5 % takes about four of its slow time constants, 2.5 to 3 us. pcas sets the
 other, since it leaves the CTAT line millivolts off for a microsecond after
 the ramp. The mend therefore has two parts, a faster window, for which twice
 the current with 0.13 pF holds is enough on ideal inputs, and a pcas line
 that comes back from the start-up pull within about 20 mV by the release
-without a helper that rides on the CTAT line's own settling. The second part
-reopens the bias block's start-up, and the window's extra feeds load the PTAT
-and CTAT lines, so both belong with the crossings' start-up mend (issue "The
-crossings closed on the schematic").
+without a helper that rides on the CTAT line's own settling. A stronger pcas
+diode does the second part in the VFC, where 3.3 pF of cascode gates hold pcas
+down while the CTAT current comes up. Alone, pcas rises ahead of that current
+once the start-up pull lets go, and starves the cascodes of the CTAT pfets,
+whose current is pcas's own sink, so the block sits in a low-current state for
+microseconds. The mend therefore needs a start-up that releases pcas only as the
+CTAT current arrives, without holding the CTAT line back. It reopens the bias
+block's start-up, and the window's extra feeds load the PTAT and CTAT lines, so
+both belong with the crossings' start-up mend (issue "The crossings closed on
+the schematic").
 
 Figures
 ~~~~~~~
