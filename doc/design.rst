@@ -994,12 +994,16 @@ the ramp. The mend therefore has two parts, a faster window, for which twice
 the current with 0.13 pF holds is enough on ideal inputs, and a pcas line
 that comes back from the start-up pull within about 20 mV by the release
 without a helper that rides on the CTAT line's own settling. A stronger pcas
-diode does the second part in the VFC, where 3.3 pF of cascode gates hold pcas
-down while the CTAT current comes up. Alone, pcas rises ahead of that current
-once the start-up pull lets go, and starves the cascodes of the CTAT pfets,
-whose current is pcas's own sink, so the block sits in a low-current state for
-microseconds. The mend therefore needs a start-up that releases pcas only as the
-CTAT current arrives, without holding the CTAT line back. It reopens the bias
+diode does the second part in the VFC, where bias-good still comes 0.13 to
+0.20 us after the ramp in power-up runs of the same tables. In the bias bench,
+pcas rises past its settled value once the start-up pull lets go, ahead of the
+CTAT current that sets its sink, and starves the CTAT pfets cascoded on it. At
+ff_cold that held the block in a low-current state for 4.9 us. With 2.4 pF
+added to pcas in a copy of that bench the stall went, but bias-good still came
+0.68 to 0.84 us after the ramp at tt and ff_cold, so the VFC's other loads on
+the bias lines matter as well. The mend therefore needs a start-up that
+releases pcas only as the CTAT current arrives, without holding the CTAT line
+back. It reopens the bias
 block's start-up, and the window's extra feeds load the PTAT and CTAT lines, so
 both belong with the crossings' start-up mend (issue "The crossings closed on
 the schematic").
