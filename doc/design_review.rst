@@ -457,7 +457,10 @@ with 40/5 or 80/2 mirrors.
      - The startup bench's row ``startup_release_lines`` requires every bias
        line within 0.25 % of its settled value at release (step 4c). By
        hand estimate the lines of the step 4b blocks miss the 0.3 us line,
-       listed as ``case:bias_line_settling``.
+       listed as ``case:bias_line_settling``. The release is not sized from
+       the slowest line. It comes before the lines settle, and the row
+       ``startup`` holds on the period after the first (design description,
+       VFC, Start-up), so ``startup_release_lines`` misses.
    * - 19
      - The plan's startup bench took its settled frequency from its own run,
        and every other bench starts from a DC operating point. A run that ended
@@ -469,9 +472,10 @@ with 40/5 or 80/2 mirrors.
        at least 4 us past the ramp.
      - The startup bench compares its run's late frequency with the transfer
        bench's figure in the row ``startup_settled_match`` (step 4c). The
-       fault ``startup_slow_line``, 3 pF on pcas, the bias mirrors' pfet
-       cascode gate line, must fail the row ``startup``. It cannot be judged
-       while the row misses without it, and is listed in ``signoff/pending``.
+       fault ``startup_slow_line``, 3 pF on ctat, the gate line of the bias
+       block's CTAT mirror, must fail the row ``startup``. It was on pcas until
+       the four-unit pcas diode made that line too strong for 3 pF to fail the
+       row at every corner.
 
 Closing an entry
 ----------------

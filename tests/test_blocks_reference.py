@@ -66,6 +66,20 @@ def test_the_window_string_is_one_tapped_array_fed_through_cascodes():
     assert block["ptat_feed"].nets["g"] == "ptat" and block["ctat_feed"].nets["g"] == "ctat"
 
 
+def test_the_pcas_diode_is_set_by_a_copy_that_does_not_hang_on_pcas():
+    block = instances(read_block("bias"))
+    copy, sink, diode = block["ctat_copy"], block["pcas_sink"], block["pcas_pfet"]
+    assert copy.params["gate"] and not copy.params.get("cascode", False) and copy.nets["g"] == "ctat"
+    assert {copy.nets["d0"], copy.nets["d1"]} == {"pcas_reference", "ready"}
+    assert "pcas_reference" not in block["ctat_pfet"].nets.values()
+    assert "ready" not in block["ctat_pfet"].nets.values()
+    assert sink.nets["d0"] == "pcas_reference" and sink.nets["d1"] == "pcas_core"
+    assert diode.nets["d0"] == "pcas" and tuple(diode.params["ratios"]) == (sink.params["ratios"][1],)
+    drops = [item for item in block.values() if item.name.startswith("pcas_drop")]
+    assert len(drops) == diode.params["ratios"][0]
+    assert all(item.nets == {"a": "pcas", "b": "pcas_core", "vss": "vss"} for item in drops)
+
+
 def test_a_kit_device_in_a_block_table_is_refused():
     data = {"ports": ["a", "vss"], "instance": [{"name": "m1", "cell": "nfet_01v8", "nets": {"d": "a"}}]}
     with pytest.raises(BlockError, match="unknown cell 'nfet_01v8'"):

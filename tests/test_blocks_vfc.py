@@ -80,6 +80,23 @@ def test_the_switch_drives_open_the_right_gates():
     assert table["discharge_switch"].nets["en_b"] == table["discharge_drive_off"].nets["y"]
 
 
+def test_both_halves_of_the_preset_gate_take_the_preset_through_short_gates():
+    table = instances()
+    gate, sharp = table["preset_switch"], table["preset_sharp_inverter"]
+    assert gate.nets["en_b"] == sharp.nets["y"] and sharp.nets["a"] == "preset"
+    assert table["preset_inverter"].nets["y"] == "preset"
+    assert sharp.params["l"] == table["preset_inverter"].params["l"] == 0.15
+
+
+def test_the_window_is_shorted_only_until_bias_good():
+    table = instances()
+    short = table["window_short"]
+    assert {short.nets["a"], short.nets["b"]} == {"vh", "vl"}
+    assert short.nets["en_b"] == "bias_good"
+    assert short.nets["en"] == table["timer_hold_inverter"].nets["y"]
+    assert table["timer_hold_inverter"].nets["a"] == "bias_good"
+
+
 @pytest.mark.parametrize("name", ["mirror_output_width", "caparray_tripled", "startup_slow_line"])
 def test_each_fault_patch_says_it_is_a_test_bug_and_applies(name):
     path = FAULTS / f"{name}.patch"
