@@ -1132,7 +1132,7 @@ Figures
 ~~~~~~~
 
 The VFC's rows below are from ``signoff run signoff/vfc.toml --only spec`` on
-the tables of commit TABLECOMMIT, on the schematic.
+the tables of commit 07234f4, on the schematic.
 
 .. list-table::
    :header-rows: 1
