@@ -9,9 +9,9 @@ analog primitives and a multivibrator VFC", sections Design and Budgets, and
 the frequency follows equation (2) of "A Low Power High Sensitivity CMOS
 Multivibrator Based Voltage to Frequency Convertor", section II.A.
 
-Neither the VFC nor the sample-and-hold is assembled at this revision. This
-page gives the operating point that the sizing script sets, the schematic
-blocks that the VFC will be assembled from and their design benches, the way
+The VFC is assembled as a schematic, and the sample-and-hold is not built.
+This page gives the operating point that the sizing script sets, the schematic
+blocks that the VFC is assembled from and their design benches, the way
 the benches measure frequency, and the rules that each block must meet where
 the design reviews fixed a rule that the plan does not state. Each rule has a
 row in ``signoff/pending`` until a passing bench or check covers it.
@@ -90,7 +90,9 @@ body's coefficient. The silicon one applies the card's body coefficient,
      - 1.724 MHz/V (res high, cap high, -40 C)
      - 4.182 MHz/V (res low, cap low, 125 C)
 
-Both fit the sensitivity row's 1.5 to 4.5 MHz/V. I_F at VI = 0.6 V stays at
+Both fit the sensitivity row's 1.5 to 4.5 MHz/V with the node's 25 fF
+estimate. The extracted primitive cells add more, and the VFC built from them
+fails the row at ss_hot. I_F at VI = 0.6 V stays at
 0.948 uA or more with res high, against the plan's least of 0.5 uA. The first
 plan's point, 2 M C (VH - VL) = 0.96e-12 F.V sized for the equation's K, reads
 1.479 MHz/V at ss_hot once the delay loss is entered, and 1.700 MHz/V without
@@ -874,8 +876,10 @@ bias diode.
 Start-up
 ~~~~~~~~
 
-The start-up row holds on the schematic at the three corners, with the figures
-under Figures below, but not in the way the plan describes. The preset lets C
+The start-up row holds on the schematic at the three corners after a 1 us ramp
+from a discharged state, with the figures under Figures below, but not in the
+way the plan describes. It fails when the supply returns after a short
+power-down, and after a 100 ns ramp. The preset lets C
 go 0.29 to 0.71 us after the ramp, before the window has settled, and the
 first full period after the release runs long, by 23, 7 and 36 % at tt, ss_hot
 and ff_cold and VI = 0.6 V in power-up runs of the kept table. The next one
@@ -1163,7 +1167,7 @@ the tables of commit 07234f4, on the schematic.
      - 43.94
      - 48.06
      - at most 60
-   * - startup (us)
+   * - startup after a 1 us ramp (us)
      - 1.814
      - 1.711
      - 1.663

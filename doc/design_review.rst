@@ -3,10 +3,10 @@ Design review
 
 These tables record the findings of the review of the VFC plan, those of the
 review of the plan after the feasibility run, the cases of a second review of
-the sample-and-hold, and the findings of a third review made before the VFC is
-assembled. Each entry gives the failing case, its severity, the fix in the plan
-or the reason there is none, and the test or run that covers it or the step of
-the plan that will add it.
+the sample-and-hold, the findings of a third review made before the VFC is
+assembled, and one finding on the assembled schematic. Each entry gives the
+failing case, its severity, the fix in the plan or the reason there is none,
+and the test or run that covers it or the step of the plan that will add it.
 
 The fixes built so far are the mirror generator's low-voltage cascode of
 finding 4, the separate n-well port of finding 10, the frequency measurement of
@@ -476,6 +476,26 @@ with 40/5 or 80/2 mirrors.
        block's CTAT mirror, must fail the row ``startup``. It was on pcas until
        the four-unit pcas diode made that line too strong for 3 pF to fail the
        row at every corner.
+
+After the VFC schematic
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Primitive subcircuits carry no junction areas or wiring. With its
+       primitive cells extracted, the VFC fails sensitivity, nonlinearity,
+       start-up and, at a crossing, supply current.
+     - Blocks those rows.
+     - None yet.
+     - The rows in ``signoff/pending`` until step 5.
 
 Closing an entry
 ----------------

@@ -8,7 +8,10 @@ units are drawn by Magic's sky130 device generators without their own guard
 rings and are cached under
 ``build/devices`` by parameter set. The generators place them, draw their
 rings and wire them with gdstk. Port labels are drawn in the top cell with
-both the text and the pin purpose of their metal.
+both the text and the pin purpose of their metal. The subcircuit gives each
+transistor its width and length only, with no drain and source areas and no
+wiring, so a simulation of it leaves out the junction and wiring capacitance
+that the extracted netlist carries.
 
 All six exist at this revision, the guard ring, the transmission gate, the
 mirror, the diff pair, the capacitor array and the resistor array. The sizes
@@ -511,10 +514,10 @@ extraction in the ``.ci/run`` of commit 5761886 (``build/signoff/vfc/netlists``)
 By the area and fringe coefficients of Magic's extraction rules for met4 over
 met3, about 27 fF of the first is each top plate's met4 counted against the
 met3 sheet through the capacitor, where the capm plate lies between them, and
-the rest is the straps, stubs and bus over the sheet. The extracted figure is
-the one that the VFC's benches see, so the sizing of the integrating
-capacitor counts it. The top plate is the port with the least capacitance to
-the substrate.
+the rest is the straps, stubs and bus over the sheet. The VFC's benches run
+the subcircuit until the VFC is laid out, so their figures leave this
+capacitance out. The top plate is the port with the least capacitance to the
+substrate.
 
 A cell is named ``caparray_wW_lL_ROWSxCOLUMNS``, with ``_gCOUNTS`` for two
 groups, the counts joined by ``x``, and ``_dummies`` for the dummy ring. The
