@@ -4,7 +4,7 @@ CASES := tests/cases/primitives.toml
 # numpy's fits run in one thread, as every simulation does, so that the core budget holds
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all layout blocks probes ring values sizing fixture signoff test lock clean
+.PHONY: all layout blocks probes ring values sizing fixture convergence signoff test lock clean
 
 all: signoff
 
@@ -41,6 +41,11 @@ sizing:
 fixture:
 	@[ -n "$(REFERENCE)" ] || { echo "fixture: name the paper's plain-text copy with REFERENCE=FILE" >&2; exit 2; }
 	$(PYTHON) -m arrangelib.sizing.table "$(REFERENCE)" tests/fixtures/table_3_1.csv
+
+# the transfer bench's steps under each solver setting against a fine reference, outside CI; JOBS runs at once
+JOBS ?= 4
+convergence: layout blocks
+	$(PYTHON) benches/convergence.py --jobs $(JOBS)
 
 signoff: layout blocks
 	signoff run signoff/vfc.toml

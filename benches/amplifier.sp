@@ -44,6 +44,8 @@ xdut vin sense x y gate output bias ncas pcas vdd 0 vtoi
 .option noopiter
 
 .control
+* one thread a run, since ngspice otherwise takes two for the device models
+set num_threads = 1
 * DC at VI = 0.6, 1.2 and 1.8 V, the top step at VDD when the supply is lower. The loop is open at
 * VI = VDD, where M7 is fully on in triode, so the loop gain is taken 100 mV under the top step.
 let top = 1.8

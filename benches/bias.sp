@@ -19,6 +19,8 @@ xslow_window slow_vl slow_vh slow_ptat slow_ctat slow_pcas slow_vdd 0 window
 btemp thermometer 0 v=temper
 
 .control
+* one thread a run, since ngspice otherwise takes two for the device models
+set num_threads = 1
 save all @m.xdut.xstartup.xmn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xmn3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xmn4.msky130_fd_pr__nfet_01v8[id]
 
 * fast ramp; uic, since an operating point at 0 V supply can land the resistor nodes in a false state

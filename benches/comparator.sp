@@ -60,6 +60,8 @@ rfilter2 out2 f2 1g
 cfilter2 f2 0 1
 
 .control
+* one thread a run, since ngspice otherwise takes two for the device models
+set num_threads = 1
 op
 let width = v(vh) - v(vl)
 let low = v(vl)

@@ -8,6 +8,9 @@ start-up of the VFC after a 1 us supply ramp, at VI = 0.6, 1.2 and 1.8 V
 * run sets settled to 0, so that the supply ramps from 0 V and every node starts at 0 V.
 .param vi = 0.6
 .param settled = 1
+* the planted faults' row at tt sets lowest_step = 1 and runs VI = 0.6 V alone
+.param lowest_step = 0
+.csparam lowest_step = {lowest_step}
 vsupply vdd 0 pwl(0 {settled * vdd} 1u {vdd})
 vvin vin 0 {vi}
 xvfc vdd 0 vin fout vfc
@@ -15,20 +18,26 @@ cload fout 0 50f
 .ic v(xvfc.timer)={settled * vdd} v(xvfc.boost_timer)={settled * vdd} v(xvfc.x)={settled * vi}
 
 .control
+* one thread a run, since ngspice otherwise takes two for the device models
+set num_threads = 1
 set wr_vecnames
 set wr_singlescale
-foreach step 0600 1200 1800
+if lowest_step > 0.5
+  set steps = ( "0600" )
+else
+  set steps = ( "0600" "1200" "1800" )
+end
+foreach step $steps
   let input = $step / 1000
   set vi = "$&input"
 
-  * reference: short first runs doubled, at most five of them, until they hold three rising edges, then
-  * the transfer bench's run
+  * reference: the transfer bench's run
   alterparam vi = $vi
   alterparam settled = 1
   reset
-  set stop = 2e-6
-  repeat 5
-    tran 1n $stop
+  set stop = 4e-6
+  repeat 4
+    tran 4n $stop 0 4n
     let half = v(vdd)[0] / 2
     set level = "$&half"
     let high = v(fout) gt $level
@@ -43,19 +52,22 @@ foreach step 0600 1200 1800
   end
   meas tran second when v(fout)=$level rise=2
   meas tran third when v(fout)=$level rise=3
-  let span = third + 9 * (third - second)
+  * two settling and six measured periods after the first rising edge, and one to spare; the run is
+  * lengthened, at most twice, until it holds them, since the first periods after the preset may differ
+  * from the rest
+  let span = third + 7 * (third - second)
   * at most a thousandth of the period a step: against 0.1 ns at ff_cold and VI = 1.8 V, a fixed step
   * of 1 ns read the frequency 1.5 % high and one of 0.25 ns 0.24 % high
   let limit = (third - second) / 1000
   set maximum = "$&limit"
   set run = "$&span"
-  repeat 4
+  repeat 3
     tran 1n $run 0 $maximum
     let high = v(fout) gt $level
     let points = length(high)
     let rises = high[1,points - 1] - high[0,points - 2]
     let edges = mean(rises gt 0.5) * (points - 1)
-    if edges >= 12
+    if edges >= 9
       break
     end
     let span = 1.5 * $run

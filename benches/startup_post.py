@@ -9,9 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arrangelib.measure import (MeasureError, count_frequency, crossings, deviation_pct, late_frequency,  # noqa: E402
                                 mid_supply, read_waveforms, release_time, rising_edges, run_folder, steady_start,
-                                Unsettled, value_at)
+                                switch, Unsettled, value_at)
 
 STEPS_MV = (600, 1200, 1800)
+LOWEST_STEP_MV = (600,)
 RUNS = ("reference", "powerup")
 SETTLE = 2
 PERIODS = 6
@@ -81,8 +82,10 @@ def short(vector: str) -> str:
 
 
 def step_files() -> list[tuple[float, dict[str, Path]]]:
-    """Each step's input in volts and its two runs, exactly the steps of the start-up bench."""
+    """Each step's input in volts and its two runs, exactly the steps of the start-up bench, or its
+    lowest alone where the row sets lowest_step."""
     folder = run_folder()
+    steps = LOWEST_STEP_MV if switch("lowest_step") else STEPS_MV
     found: dict[int, dict[str, Path]] = {}
     for path in sorted(folder.glob("startup_vi*.data")):
         match = FILE_NAME.fullmatch(path.name)
@@ -91,13 +94,13 @@ def step_files() -> list[tuple[float, dict[str, Path]]]:
                             f"startup_vi<VI in mV, four digits>_<reference or powerup>.data")
         found.setdefault(int(match.group(1)), {})[match.group(2)] = path
     for run in RUNS:
-        missing = [f"{step / 1000:g}" for step in STEPS_MV if run not in found.get(step, {})]
+        missing = [f"{step / 1000:g}" for step in steps if run not in found.get(step, {})]
         if missing:
             raise PostError(f"no {run} run for VI = {', '.join(missing)} V in {folder}")
-    extra = [f"{step / 1000:g}" for step in sorted(found) if step not in STEPS_MV]
+    extra = [f"{step / 1000:g}" for step in sorted(found) if step not in steps]
     if extra:
         raise PostError(f"runs for VI = {', '.join(extra)} V in {folder}, which is no step of the bench")
-    return [(step / 1000, found[step]) for step in STEPS_MV]
+    return [(step / 1000, found[step]) for step in steps]
 
 
 def at_release(waves, moment: float) -> dict[str, float]:

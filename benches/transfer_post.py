@@ -7,9 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from arrangelib.measure import (MeasureError, count_frequency, difference_pct, fft_frequency,  # noqa: E402
                                 greatest_difference_pct, mid_supply, nonlinearity_pct, read_waveform, run_folder,
-                                slope)
+                                slope, switch)
 
 STEPS_MV = tuple(range(600, 1801, 200))
+OUTER_STEPS_MV = (600, 1800)
 SETTLE = 2
 PERIODS = 6
 VECTOR = "v(fout)"
@@ -21,21 +22,23 @@ class PostError(Exception):
 
 
 def step_files() -> list[tuple[float, Path]]:
-    """Each step's input in volts and its waveform, exactly the steps of the transfer bench."""
+    """Each step's input in volts and its waveform, exactly the steps of the transfer bench, or its outer
+    two where the row sets outer_steps."""
     folder = run_folder()
+    steps = OUTER_STEPS_MV if switch("outer_steps") else STEPS_MV
     found = {}
     for path in sorted(folder.glob("transfer_vi*.data")):
         match = FILE_NAME.fullmatch(path.name)
         if match is None:
             raise PostError(f"{path.name} in {folder} is not named transfer_vi<VI in mV, four digits>.data")
         found[int(match.group(1))] = path
-    missing = [f"{step / 1000:g}" for step in STEPS_MV if step not in found]
-    extra = [f"{step / 1000:g}" for step in sorted(found) if step not in STEPS_MV]
+    missing = [f"{step / 1000:g}" for step in steps if step not in found]
+    extra = [f"{step / 1000:g}" for step in sorted(found) if step not in steps]
     if missing:
         raise PostError(f"no waveform for VI = {', '.join(missing)} V in {folder}")
     if extra:
         raise PostError(f"waveforms for VI = {', '.join(extra)} V in {folder}, which is no step of the bench")
-    return [(step / 1000, found[step]) for step in STEPS_MV]
+    return [(step / 1000, found[step]) for step in steps]
 
 
 def main() -> int:
@@ -51,13 +54,15 @@ def main() -> int:
                   f"FFT off by {difference_pct(counts[-1], ffts[-1]):+.4f} %")
         inputs = [vi for vi, _ in steps]
         sensitivity = slope(inputs, counts) / 1e6
-        nonlinearity = nonlinearity_pct(inputs, counts)
+        nonlinearity = nonlinearity_pct(inputs, counts) if len(steps) > 2 else None
         crosscheck = greatest_difference_pct(counts, ffts)
     except (MeasureError, PostError) as error:
         print(f"transfer_post: error: {error}", file=sys.stderr)
         return 1
     print(f"sensitivity_mhz_per_v = {sensitivity:.5f}")
-    print(f"nonlinearity_pct = {nonlinearity:.4f}")
+    # two steps make no curve, so the outer steps' run has no nonlinearity to print
+    if nonlinearity is not None:
+        print(f"nonlinearity_pct = {nonlinearity:.4f}")
     print(f"count_fft_diff_pct = {crosscheck:.4f}")
     return 0
 

@@ -15,6 +15,8 @@ xdut vl vh ptat ctat pcas vdd 0 window
 btemp thermometer 0 v=temper
 
 .control
+* one thread a run, since ngspice otherwise takes two for the device models
+set num_threads = 1
 save all @m.xdut.xptat_feed.xmp6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xptat_feed.xmp6.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xctat_feed.xmp9.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xctat_feed.xmp9.msky130_fd_pr__pfet_01v8[vdsat]
 
 * at the corner's temperature and supply

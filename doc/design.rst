@@ -1268,11 +1268,13 @@ ascii, as well as ``wrdata`` files.
 Run lengths come from counts of periods. The behavioural oscillator of the
 tests takes the period from the third and fourth rising edges of a short first
 run, and its measured run lasts 9.5 of those periods at a step of at most a
-2000th of one. The VFC's decks double a short first run, at most five times
-from 2 us, until it holds three rising edges, and take the period from the
-second and third. The measured run lasts until the third edge and nine periods
-more, and is lengthened by half, at most three times, until it holds twelve
-rising edges. Its step is at most a thousandth of the period. Against a run at
+2000th of one. The VFC's decks first run 4 us with a step of at most 4 ns,
+doubled at most four times until the run holds three rising edges, and take
+the period from the second and third. The measured run lasts until the third
+edge and seven periods more, so that it holds the two settling and six
+measured periods and one to spare, and is lengthened by half, at most twice,
+until it holds nine rising edges. Its step is at most a thousandth of the
+period. Against a run at
 a fixed 0.1 ns step at ff_cold and VI = 1.8 V, a fixed step of 1 ns read the
 frequency 1.5 % high, one of 0.25 ns 0.24 % high, and a thousandth of the
 period 0.24 % high. At a fixed share of the period the error is nearly the same

@@ -315,7 +315,8 @@ arithmetic from the plan's own numbers.
        ``sensitivity`` at the three corners, ss_hot among them, on the
        schematic (step 4c) and then on the extracted netlist (step 5). The
        faults ``mirror_output_width`` and ``caparray_tripled``, planted in the
-       VFC schematic, must fail that row. The sizing is run again with the
+       VFC schematic, must fail the project row ``sensitivity_ends_tt``, the
+       same slope at tt from the bench's two outer steps. The sizing is run again with the
        comparators' measured input capacitance when the VFC is assembled,
        listed as ``case:comparator_input_capacitance``.
 
@@ -473,9 +474,10 @@ with 40/5 or 80/2 mirrors.
      - The startup bench compares its run's late frequency with the transfer
        bench's figure in the row ``startup_settled_match`` (step 4c). The
        fault ``startup_slow_line``, 3 pF on ctat, the gate line of the bias
-       block's CTAT mirror, must fail the row ``startup``. It was on pcas until
+       block's CTAT mirror, must fail the project row ``startup_low_tt``, the
+       start-up row's figure at tt and VI = 0.6 V. It was on pcas until
        the four-unit pcas diode made that line too strong for 3 pF to fail the
-       row at every corner.
+       start-up row at every corner.
 
 After the VFC schematic
 -----------------------

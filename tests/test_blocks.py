@@ -284,6 +284,7 @@ def test_the_headroom_probes_cover_every_device_but_dummies(folder):
     assert text.count("echo \"headroom vi0600") == 6 and text.count("echo \"headroom vi1800") == 6
     assert "compose heads_vi0600 values h1 h2 h3 h4 h5 h6" in text
     assert "print least_headroom_mv" in text
+    assert text.index(".control\n") < text.index("set num_threads = 1\n") < text.index("alter ")
 
 
 def test_a_device_meant_to_be_in_triode_is_left_out_of_the_least_there_only(folder):

@@ -165,6 +165,21 @@ def test_a_transfer_that_cannot_be_fitted_fails(inputs, frequencies, message):
         nonlinearity_pct(inputs, frequencies)
 
 
+def test_two_steps_give_their_own_slope():
+    assert slope([0.6, 1.8], [1.1e6, 4.22e6]) == pytest.approx(2.6e6, rel=1e-9)
+    assert slope([1.8, 0.6], [4.22e6, 1.1e6]) == pytest.approx(2.6e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("inputs, frequencies, message", [
+    ([0.6], [1e6], "1 step makes no line; at least 2 are needed"),
+    ([0.6, 0.6], [1e6, 2e6], "share one input"),
+    ([0.6, 1.8], [1e6, float("inf")], "not a finite number"),
+])
+def test_a_slope_that_cannot_be_fitted_fails(inputs, frequencies, message):
+    with pytest.raises(MeasureError, match=message):
+        slope(inputs, frequencies)
+
+
 @pytest.mark.parametrize("sign", [1, -1], ids=["FFT high", "FFT low"])
 def test_a_crosscheck_just_past_the_specification_fails(sign):
     most = limit("frequency_crosscheck")

@@ -169,3 +169,43 @@ def test_a_step_cut_short_fails(copied):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     refused(post(copied), "holds [0-9] rising edges, and 2 settling and 6 measured periods need 9")
+
+
+def outer_steps_only(simulated, folder):
+    folder.mkdir()
+    for step in (600, 1800):
+        shutil.copy(simulated / "delayed" / f"transfer_vi{step:04d}.data", folder)
+    return folder
+
+
+def test_the_outer_steps_alone_give_the_two_point_slope(simulated, tmp_path):
+    inputs = np.array(STEPS_MV) / 1000
+    ideal = GAIN * (inputs - OFFSET) / (2 * CAPACITANCE * (HIGH - LOW))
+    frequencies = 1 / (1 / ideal + 4 * DELAY)
+    two_point = (frequencies[-1] - frequencies[0]) / (inputs[-1] - inputs[0])
+    result = post(outer_steps_only(simulated, tmp_path / "run"), SIGNOFF_OUTER_STEPS="1")
+    assert result.returncode == 0, result.stderr
+    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    assert list(found) == ["sensitivity_mhz_per_v", "count_fft_diff_pct"]
+    assert float(found["sensitivity_mhz_per_v"]) == pytest.approx(two_point / 1e6, rel=TOLERANCE)
+    counts = dict(re.findall(r"^step at VI (\d\.\d) V: count (\S+) MHz", result.stdout, re.MULTILINE))
+    assert list(counts) == ["0.6", "1.8"]
+    assert float(found["sensitivity_mhz_per_v"]) == pytest.approx(
+        (float(counts["1.8"]) - float(counts["0.6"])) / 1.2, rel=1e-5)
+    assert float(found["count_fft_diff_pct"]) < 0.1
+
+
+def test_the_outer_steps_switch_refuses_the_whole_transfer(copied):
+    refused(post(copied, SIGNOFF_OUTER_STEPS="1"),
+            "waveforms for VI = 0.8, 1, 1.2, 1.4, 1.6 V in .*, which is no step of the bench")
+
+
+def test_the_whole_transfer_refuses_the_outer_steps_alone(simulated, tmp_path):
+    refused(post(outer_steps_only(simulated, tmp_path / "run"), SIGNOFF_OUTER_STEPS="0"),
+            "no waveform for VI = 0.8, 1, 1.2, 1.4, 1.6 V in")
+
+
+@pytest.mark.parametrize("value, message", [("yes", "SIGNOFF_OUTER_STEPS = 'yes' is not a number"),
+                                            ("2", "SIGNOFF_OUTER_STEPS = '2' is neither 0 nor 1")])
+def test_a_garbled_outer_steps_switch_fails(copied, value, message):
+    refused(post(copied, SIGNOFF_OUTER_STEPS=value), message)

@@ -345,3 +345,35 @@ def test_a_release_during_the_ramp_fails(tmp_path):
 ], ids=["no supply", "garbled supply", "no folder"])
 def test_a_missing_or_wrong_environment_fails(written, environment, message):
     refused(startup(written, **environment), message)
+
+
+def lowest_step_only(folder):
+    for step in (1200, 1800):
+        for run in ("reference", "powerup"):
+            (folder / f"startup_vi{step}_{run}.data").unlink()
+    return folder
+
+
+def test_the_lowest_step_alone_is_read_where_the_row_sets_it(tmp_path):
+    mild = dict(settling=(1.2,), capacitor_mv=1.0)
+    bad = dict(settling=(2.5, 1.5), capacitor_mv=6.0)
+    bench_steps = steps({0.6: mild, 1.2: bad, 1.8: bad})
+    folder = lowest_step_only(bench(tmp_path / "run", bench_steps))
+    result = startup(folder, SIGNOFF_LOWEST_STEP="1")
+    found = figures(result, FIGURES)
+    assert found["t_steady_us"] == pytest.approx(bench_steps[0].steady_us, abs=1e-4)
+    assert found["release_capacitor_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert [line.split(":")[0] for line in result.stdout.splitlines() if line.startswith("step")] == [
+        "step at VI 0.6 V"]
+
+
+def test_the_lowest_step_switch_refuses_the_whole_bench(written):
+    refused(startup(written, SIGNOFF_LOWEST_STEP="1"), "runs for VI = 1.2, 1.8 V in .*, which is no step of the bench")
+
+
+def test_the_whole_bench_refuses_the_lowest_step_alone(written):
+    refused(startup(lowest_step_only(written), SIGNOFF_LOWEST_STEP="0"), "no reference run for VI = 1.2, 1.8 V in")
+
+
+def test_a_garbled_lowest_step_switch_fails(written):
+    refused(startup(written, SIGNOFF_LOWEST_STEP="0.5"), "SIGNOFF_LOWEST_STEP = '0.5' is neither 0 nor 1")

@@ -79,7 +79,8 @@ def probes(devices: list[Device], command: str = "op") -> str:
     to be in triode printed in mV, and every device's figure echoed with its name for reading."""
     if not devices:
         raise BlockError("the operating-point deck holds no transistor of a block")
-    lines = [BEGIN, ".control"]
+    lines = [BEGIN, ".control", "* one thread a run, since ngspice otherwise takes two for the device models",
+             "set num_threads = 1"]
     for point, volts in POINTS.items():
         lines += [f"alter {SOURCE} dc={volts:g}", command]
         names = []

@@ -306,7 +306,7 @@ def deck(figures: list[Figure], cases, spice: Path, library: Path) -> str:
             for probe, expression in probes:
                 name = probe_name(probe, temperature)
                 control += [f"let {name} = {expression}", f"print {name}"]
-    return "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
+    return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
 
 
 def read_value(text: str, name: str, what: str) -> float:
@@ -347,7 +347,7 @@ def simulate(figures: list[Figure], cases, spice: Path, library: Path, folder: P
     (folder / "values.cir").write_text(text)
     try:
         result = subprocess.run([ngspice, "-b", "values.cir"], cwd=folder, capture_output=True, text=True,
-                                timeout=limit, stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                                timeout=limit, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise ValuesError(f"ngspice ran past {limit} s on {folder / 'values.cir'}") from None
     (folder / "values.out").write_text(result.stdout + result.stderr)

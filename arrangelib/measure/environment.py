@@ -30,3 +30,18 @@ def run_folder() -> Path:
     if not folder.is_dir():
         raise MeasureError(f"the run folder {folder} does not exist")
     return folder
+
+
+def switch(name: str) -> bool:
+    """A 0 or 1 deck parameter that signoff passes to a post script as SIGNOFF_<NAME>, off when unset."""
+    key = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(key)
+    if text is None:
+        return False
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{key} = {text!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"{key} = {text!r} is neither 0 nor 1")
+    return value == 1.0

@@ -103,8 +103,8 @@ def transfer_line(inputs, frequencies) -> tuple[float, float]:
     inputs, frequencies = np.asarray(inputs, dtype=float), np.asarray(frequencies, dtype=float)
     if inputs.ndim != 1 or inputs.shape != frequencies.shape:
         raise MeasureError(f"{inputs.size} inputs against {frequencies.size} frequencies")
-    if len(inputs) < 3:
-        raise MeasureError(f"a line through {len(inputs)} steps shows no nonlinearity; at least 3 are needed")
+    if len(inputs) < 2:
+        raise MeasureError(f"{len(inputs)} step makes no line; at least 2 are needed")
     if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(frequencies))):
         raise MeasureError("an input or a frequency is not a finite number")
     if len(np.unique(inputs)) != len(inputs):
@@ -121,6 +121,8 @@ def slope(inputs, frequencies) -> float:
 def nonlinearity_pct(inputs, frequencies) -> float:
     """The greatest deviation of a step from the least-squares line, in percent of the line's span from
     the lowest to the highest input."""
+    if len(inputs) < 3:
+        raise MeasureError(f"a line through {len(inputs)} steps shows no nonlinearity; at least 3 are needed")
     gain, intercept = transfer_line(inputs, frequencies)
     inputs, frequencies = np.asarray(inputs, dtype=float), np.asarray(frequencies, dtype=float)
     span = gain * (np.max(inputs) - np.min(inputs))

@@ -21,7 +21,7 @@ Each primitive generator writes one GDS cell and a matching SPICE subcircuit fro
 | supply-current and start-up measurement and the post scripts of the supply and start-up benches | built, checked against synthetic records |
 | schematic blocks bias, window, comparator, amplifier and vtoi, written from instance-and-net tables of primitive cells | built as schematics, each with a design bench held by the project's own rows at every corner; layouts not placed yet |
 | operating-point bench over the blocks, its probes written from the tables | built |
-| vfc, written from its table of those blocks and primitive cells, with its power-on preset | built as a schematic, with the transfer, supply and start-up benches and three planted faults; layout not placed yet |
+| vfc, written from its table of those blocks and primitive cells, with its power-on preset | built as a schematic, with the transfer, supply and start-up benches and three planted faults, each judged on a project row at tt; layout not placed yet |
 | sample_hold | not built |
 
 What is not met or not built yet is listed in signoff/pending, which CI prints. The primitives are described in doc/primitives.rst, the operating point, the schematic blocks with their benches and figures, and the rules that the unbuilt blocks must meet in doc/design.rst, and the design review in doc/design_review.rst.
@@ -41,6 +41,7 @@ After cloning, with the sign-off lock copied in (`make lock`):
 | `make values` | compares each swept array's capacitance or resistance by hand with a tt ngspice run of its subcircuit at -40, 27 and 125 C |
 | `make sizing` | reproduces table 3.1 of the reference paper from equation (2), then sizes R1, the integrating capacitor and Is1 and writes arrangelib/sizing/sized.toml |
 | `make fixture REFERENCE=FILE` | extracts table 3.1 from FILE, the shared folder's plain-text copy of the reference paper, into tests/fixtures/table_3_1.csv; tests and CI read only the committed file |
+| `make convergence` | runs the transfer bench's steps at ss_hot, tt and ff_cold under each solver setting against a fine reference, and prints each setting's errors and CPU seconds; not part of CI |
 | `make lock` | copies the locked specification beside the project's files |
 
 CI runs .ci/run, which installs what these commands use and calls `make test`.
