@@ -52,14 +52,15 @@ class Setting:
 
 
 REFERENCE = Setting("gear", 1e-5, 4000)
-SETTINGS = (Setting("gear", 1e-3, 1000), Setting("gear", 1e-3, 250), Setting("gear", 1e-4, 250),
-            Setting("gear", 1e-4, 100), Setting("trap", 1e-4, 250), Setting("trap", 1e-3, 250))
+SETTINGS = (Setting("gear", 1e-3, 1000), Setting("gear", 1e-4, 1000), Setting("trap", 1e-4, 1000),
+            Setting("gear", 1e-3, 250), Setting("gear", 1e-4, 250), Setting("gear", 1e-4, 100),
+            Setting("trap", 1e-4, 250), Setting("trap", 1e-3, 250))
 
 
 @dataclass(frozen=True)
 class Result:
     frequency: float
-    cpu_seconds: float
+    cpu_seconds: float | None
 
 
 def header(corner: dict, library: Path) -> str:
@@ -108,29 +109,53 @@ def deck(template: str, corner_header: str, netlist: Path, setting: Setting, ste
                       f".options method={setting.method} reltol={setting.reltol:g} noinit", "the solver options")
     text = substitute(text, r"^  let limit = \(third - second\) / 1000$",
                       f"  let limit = (third - second) / {setting.share}", "the step bound")
-    text = substitute(text, r"^foreach step \$steps$", f'foreach step "{step_mv:04d}"', "the step loop")
+    text = substitute(text, r"^foreach step \$steps$", f"foreach step {step_mv:04d}", "the step loop")
     for other in OTHER_MODELS:
         if other in text:
             raise StudyError(f"the deck names {other}, outside the kit's combined library")
     return text
 
 
-def simulate(folder: Path, text: str, step_mv: int, vdd: float) -> Result:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise StudyError(f"ngspice failed (exit {process.returncode}) in {folder}")
+def check_log(text: str, step_mv: int, folder: Path) -> None:
+    """ngspice goes on past an error in a control script, so a run is judged by its log as well."""
+    errors = re.findall(r"^.*\berror\b.*$", text, re.MULTILINE | re.IGNORECASE)
+    if errors:
+        raise StudyError(f"ngspice reported {errors[0].strip()!r} in {folder}")
+    if not re.search(rf"^step at VI {step_mv / 1000:g} V: ", text, re.MULTILINE):
+        raise StudyError(f"the run in {folder} never reports its step at VI = {step_mv / 1000:g} V")
+
+
+def simulate(folder: Path, text: str, step_mv: int, vdd: float, costed: bool = True) -> Result:
+    # A run whose deck is unchanged is read again, not repeated, so that a setting added later costs only
+    # its own runs. A setting's run must also have its CPU seconds recorded; the reference's need not.
+    cost = folder / "cpu_seconds"
+    deck_file = folder / "run.sp"
+    unchanged = deck_file.is_file() and deck_file.read_text() == text and (folder / "run.log").is_file()
+    if not (unchanged and (cost.is_file() or not costed)):
+        cost.unlink(missing_ok=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        with open(folder / "run.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        if code != 0:
+            raise StudyError(f"ngspice failed (exit {code}) in {folder}")
+        cost.write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
+    check_log((folder / "run.log").read_text(), step_mv, folder)
     wave = read_waveform(folder / f"transfer_vi{step_mv:04d}.data", "v(fout)")
     try:
         frequency = count_frequency(wave.time, wave.value, vdd / 2, SETTLE, PERIODS)
     except MeasureError as error:
         raise StudyError(f"{folder}: {error}") from None
-    return Result(frequency, usage.ru_utime + usage.ru_stime)
+    if not cost.is_file():
+        return Result(frequency, None)
+    try:
+        cpu_seconds = float(cost.read_text())
+    except ValueError:
+        raise StudyError(f"{cost} holds no number of seconds") from None
+    return Result(frequency, cpu_seconds)
 
 
 def judge(reference: dict, results: dict) -> dict:
@@ -172,7 +197,9 @@ def table(reference: dict, judged: dict) -> str:
     lines = [f"reference {REFERENCE.label}: "
              + ", ".join(f"{corner} {step / 1000:g} V {reference[(corner, step)].frequency / 1e6:.5f} MHz"
                          for corner, step in POINTS),
-             f"reference CPU seconds {sum(result.cpu_seconds for result in reference.values()):.0f}",
+             "reference CPU seconds " + (f"{sum(result.cpu_seconds for result in reference.values()):.0f}"
+                                         if all(result.cpu_seconds is not None for result in reference.values())
+                                         else "not recorded, since some of its runs were read again"),
              "setting | worst F error (%) | K error (%) | nonlinearity error (points) | CPU seconds | meets"]
     for setting, figures in judged.items():
         lines.append(f"{setting.label} | {figures['frequency_pct']:+.3f} | {figures['sensitivity_pct']:+.3f} | "
@@ -199,7 +226,7 @@ def main(argv: list[str] | None = None) -> int:
         with ThreadPoolExecutor(args.jobs) as pool:
             futures = {job: pool.submit(simulate, FOLDER / job[0].name / f"{job[1]}_vi{job[2]:04d}",
                                         deck(template, headers[job[1]], NETLIST, *job[::2]), job[2],
-                                        corners[job[1]]["vdd"]) for job in jobs}
+                                        corners[job[1]]["vdd"], job[0] != REFERENCE) for job in jobs}
             results = {job: future.result() for job, future in futures.items()}
         reference = {(corner, step): results[(REFERENCE, corner, step)] for corner, step in POINTS}
         judged = {setting: judge(reference, {(corner, step): results[(setting, corner, step)]

@@ -1,14 +1,17 @@
 import sys
 
+import numpy as np
 import pytest
 
 from arrangelib.kit import find_kit
 from arrangelib.measure import nonlinearity_pct
 from conftest import ROOT
+from post_scripts import wrdata
 
 sys.path.insert(0, str(ROOT / "benches"))
 from convergence import (NONLINEARITY_POINTS, POINTS, REFERENCE, SETTINGS, STEPS_MV, TRANSFER_CORNER,  # noqa: E402
-                         Result, Setting, StudyError, cheapest, deck, header, judge)
+                         Result, Setting, StudyError, check_log, cheapest, deck, header, judge,
+                         simulate)
 
 CORNER = {"name": "ss_hot", "process": "ss", "vdd": 1.8, "temp": 125, "res": "high", "cap": "high"}
 
@@ -45,7 +48,7 @@ def test_the_deck_is_the_transfer_bench_at_one_step_and_one_setting(library, tmp
                 Setting("trap", 1e-4, 250), 1400)
     assert ".options method=trap reltol=0.0001 noinit" in text
     assert "  let limit = (third - second) / 250\n" in text
-    assert 'foreach step "1400"\n' in text
+    assert "foreach step 1400\n" in text
     assert f".include {tmp_path / 'vfc.spice'}\n" in text
     assert ".lib " not in text and text.count(".param vdd=") == 1
 
@@ -134,3 +137,61 @@ def test_every_setting_is_coarser_than_the_reference():
     assert REFERENCE not in SETTINGS
     assert all(setting.share < REFERENCE.share and setting.reltol > REFERENCE.reltol for setting in SETTINGS)
     assert len({setting.name for setting in SETTINGS}) == len(SETTINGS)
+
+
+GOOD_LOG = "Note: Simulation executed from .control section\nstep at VI 1.4 V: 3.16 MHz by the deck's count\n"
+
+
+def test_a_clean_log_of_the_step_passes(tmp_path):
+    check_log(GOOD_LOG, 1400, tmp_path)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Error: RHS \"\"1400\" / 1000\" invalid\n" + GOOD_LOG, "ngspice reported 'Error: RHS"),
+    (GOOD_LOG.replace("1.4 V", "0.6 V"), "never reports its step at VI = 1.4 V"),
+    ("", "never reports its step"),
+], ids=["error", "another step", "empty"])
+def test_a_log_with_an_error_or_without_its_step_fails(tmp_path, log, message):
+    with pytest.raises(StudyError, match=message):
+        check_log(log, 1400, tmp_path)
+
+
+def recorded_run(folder, text, cost="123.5\n"):
+    """A finished step at VI = 1.4 V: its deck, a clean log, a square wave of 3 MHz and its CPU seconds."""
+    folder.mkdir()
+    (folder / "run.sp").write_text(text)
+    (folder / "run.log").write_text(GOOD_LOG)
+    time = np.linspace(0, 4e-6, 4001)
+    wave = np.where((time * 3e6) % 1 < 0.5, 0.0, 1.8)
+    (folder / "transfer_vi1400.data").write_text(wrdata(time, {"v(fout)": wave}))
+    if cost is not None:
+        (folder / "cpu_seconds").write_text(cost)
+    return folder
+
+
+def test_a_recorded_run_is_read_again_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    result = simulate(recorded_run(tmp_path / "run", "deck\n"), "deck\n", 1400, 1.8)
+    assert result.cpu_seconds == 123.5
+    assert result.frequency == pytest.approx(3e6, rel=1e-3)
+
+
+def test_a_reference_run_without_its_seconds_is_read_again(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    result = simulate(recorded_run(tmp_path / "run", "deck\n", cost=None), "deck\n", 1400, 1.8, costed=False)
+    assert result.cpu_seconds is None
+
+
+@pytest.mark.parametrize("deck_text, cost", [("another deck\n", "123.5\n"), ("deck\n", None)],
+                         ids=["changed deck", "setting without seconds"])
+def test_a_changed_or_uncosted_run_is_simulated_again(tmp_path, monkeypatch, deck_text, cost):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    folder = recorded_run(tmp_path / "run", "deck\n", cost=cost)
+    with pytest.raises(FileNotFoundError):
+        simulate(folder, deck_text, 1400, 1.8)
+
+
+def test_garbled_seconds_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(StudyError, match="holds no number of seconds"):
+        simulate(recorded_run(tmp_path / "run", "deck\n", cost="fast\n"), "deck\n", 1400, 1.8)
