@@ -15,8 +15,9 @@ sys.path.insert(0, str(ROOT))
 from arrangelib.kit import OTHER_MODELS, find_kit  # noqa: E402
 from arrangelib.measure import (MeasureError, count_frequency, nonlinearity_pct, read_waveform,  # noqa: E402
                                 slope)
+from vfc_steps import StepError, compose  # noqa: E402
 
-TEMPLATE = ROOT / "benches" / "transfer.sp"
+TEMPLATE = ROOT / "benches" / "settled_step.sp"
 LIMITS = ROOT / "signoff" / "vfc.limits.toml"
 NETLIST = ROOT / "build" / "spice" / "vfc.spice"
 FOLDER = ROOT / "build" / "convergence"
@@ -101,15 +102,12 @@ def substitute(text: str, pattern: str, replacement: str, what: str) -> str:
 
 
 def deck(template: str, corner_header: str, netlist: Path, setting: Setting, step_mv: int) -> str:
-    """The transfer bench's deck, run at one step with the setting's method, reltol and step bound."""
-    text = substitute(template, r"^\.param vdd=1\.8$", "", "the supply parameter")
-    text = substitute(text, r"^\.lib \S*combined/sky130\.lib\.spice tt$", corner_header, "the kit's library")
-    text = substitute(text, r"^\.include build/spice/vfc\.spice$", f".include {netlist}", "the vfc netlist")
-    text = substitute(text, r"^\.options method=gear noinit$",
+    """The transfer bench's step at one VI, with the setting's method, reltol and step bound."""
+    text = compose(template, corner_header, f".include {netlist}", {"vi": f"{step_mv / 1000:g}"})
+    text = substitute(text, r"^\.options method=\S+ reltol=\S+ noinit$",
                       f".options method={setting.method} reltol={setting.reltol:g} noinit", "the solver options")
-    text = substitute(text, r"^  let limit = \(third - second\) / 1000$",
-                      f"  let limit = (third - second) / {setting.share}", "the step bound")
-    text = substitute(text, r"^foreach step \$steps$", f"foreach step {step_mv:04d}", "the step loop")
+    text = substitute(text, r"^let limit = \(third - second\) / 1000$",
+                      f"let limit = (third - second) / {setting.share}", "the step bound")
     for other in OTHER_MODELS:
         if other in text:
             raise StudyError(f"the deck names {other}, outside the kit's combined library")
@@ -144,7 +142,7 @@ def simulate(folder: Path, text: str, step_mv: int, vdd: float, costed: bool = T
             raise StudyError(f"ngspice failed (exit {code}) in {folder}")
         cost.write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     check_log((folder / "run.log").read_text(), step_mv, folder)
-    wave = read_waveform(folder / f"transfer_vi{step_mv:04d}.data", "v(fout)")
+    wave = read_waveform(folder / "step.data", "v(fout)")
     try:
         frequency = count_frequency(wave.time, wave.value, vdd / 2, SETTLE, PERIODS)
     except MeasureError as error:
@@ -232,7 +230,7 @@ def main(argv: list[str] | None = None) -> int:
         judged = {setting: judge(reference, {(corner, step): results[(setting, corner, step)]
                                              for corner, step in POINTS}) for setting in SETTINGS}
         text = table(reference, judged)
-    except (StudyError, MeasureError, OSError) as error:
+    except (StudyError, StepError, MeasureError, OSError) as error:
         print(f"convergence: error: {error}", file=sys.stderr)
         return 1
     (FOLDER / "table.txt").write_text(text)

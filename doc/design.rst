@@ -1268,18 +1268,16 @@ ascii, as well as ``wrdata`` files.
 Run lengths come from counts of periods. The behavioural oscillator of the
 tests takes the period from the third and fourth rising edges of a short first
 run, and its measured run lasts 9.5 of those periods at a step of at most a
-2000th of one. The VFC's decks first run 4 us with a step of at most 4 ns,
-doubled at most four times until the run holds three rising edges, and take
-the period from the second and third. The measured run lasts until the third
-edge and seven periods more, so that it holds the two settling and six
+2000th of one. The VFC's settled step first runs 4 us with a step of at most
+4 ns, doubled at most four times until the run holds three rising edges, and
+takes the period from the second and third. The measured run lasts until the
+third edge and seven periods more, so that it holds the two settling and six
 measured periods and one to spare, and is lengthened by half, at most twice,
 until it holds nine rising edges. Its step is at most a thousandth of the
-period. Against a run at
-a fixed 0.1 ns step at ff_cold and VI = 1.8 V, a fixed step of 1 ns read the
-frequency 1.5 % high, one of 0.25 ns 0.24 % high, and a thousandth of the
-period 0.24 % high. At a fixed share of the period the error is nearly the same
-fraction of F at every step, so it raises K slightly and leaves the
-nonlinearity alone.
+period, and the solver is gear at reltol 1e-4 (see Solver setting). A
+setting's error is not the same fraction of F at every step. Gear at reltol
+1e-3 read F 0.14 to 0.38 % high across the steps at ff_cold, which moved the
+nonlinearity by 0.02 points.
 
 The measurement is checked against figures it was not written from. Synthetic
 square waves of 4.0 to 8.0 periods in 0.05 steps read within 0.1 % by both
@@ -1308,11 +1306,12 @@ count edges at half of ``SIGNOFF_VDD``, read the run folder from
 ``SIGNOFF_DIR``, and on any fault print an error and exit with status 1
 instead of printing figures.
 
-The supply bench writes ``supply.data`` with ``v(fout)`` and
-``i(vsupply)``. The start-up bench writes two runs at each of VI = 0.6, 1.2
-and 1.8 V, ``startup_vi0600_reference.data`` and
-``startup_vi0600_powerup.data`` for the first. The reference run starts from
-the settled preset state and releases by itself. In the power-up run the
+The supply bench's command puts ``supply.data`` in the run folder, holding
+``v(fout)`` and ``i(vsupply)`` among other vectors. The start-up bench's
+command puts two runs there at each of VI = 0.6, 1.2 and 1.8 V,
+``startup_vi0600_reference.data`` and ``startup_vi0600_powerup.data`` for the
+first. The reference run starts from the settled preset state and releases by
+itself. In the power-up run the
 supply ramps from 0 V to ``SIGNOFF_VDD`` over the first 1 us. Both hold
 ``fout``, the capacitor, VL, VH, the preset, X, M7's gate and the bias lines
 ``bias_amplifier``, ``ncas``, ``pcas``, ``ptat``, ``ctat``, ``divided``,
@@ -1375,6 +1374,151 @@ period and one of 1.0099 does not, and the same holds for 0.9899 and 0.9901.
 A current of 25 uA with a ripple of one period, raised by 75 uA away from
 the measured periods, reads 25 uA within 0.01 uA. Each figure taken as a
 greatest is checked with the greatest value placed first and last.
+
+Bench runs and cost
+-------------------
+
+The transfer, supply and start-up benches are bench commands of signoff, each
+``benches/vfc_steps.py`` with the bench's name. A command writes each step's
+deck from one of two templates, ``benches/settled_step.sp`` for one VI from
+the preset's settled state and ``benches/powerup_step.sp`` for one VI from
+0 V over the 1 us ramp, with signoff's header and netlist in place of the
+template's own library and netlist lines. Each step is one ngspice run on one
+thread in a folder of its own under ``steps``, beside the sign-off run's
+``spec`` folder. The command copies each step's waveform into the bench's run
+folder under the name that the post script reads, and then runs the post
+script, whose figures it prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bench
+     - Steps at a corner
+     - Shared with
+   * - transfer
+     - settled steps at VI = 0.6 to 1.8 V in 0.2 V steps, or at 0.6 and 1.8 V
+       alone where the row sets ``outer_steps``
+     - every settled step of the same corner
+   * - supply
+     - the settled step at 1.8 V
+     - the transfer bench's
+   * - startup
+     - at VI = 0.6, 1.2 and 1.8 V, or at 0.6 V alone where the row sets
+       ``lowest_step``, the settled step as the reference and a power-up
+     - the references are the transfer bench's steps
+
+Benches share a step through its key, a hash of its deck with the comment
+lines left out, because signoff heads each bench's netlist with a comment that
+names the bench. The switches ``outer_steps`` and ``lowest_step`` are left
+out of the deck too, since no step reads them. A command that asks for a step
+whose lock another holds waits for it and reads its result. A step that
+failed fails every bench that asks for it, naming the step, and a step whose
+owner died without a result is run again. A fault's copy has another netlist,
+so its steps have other keys, and it runs in a folder of its own. The settled
+step saves every vector that the three post scripts read. Each command runs
+its own steps one after another, so a corner's transfer takes seven steps'
+time.
+
+Faults at one corner
+~~~~~~~~~~~~~~~~~~~~
+
+signoff simulates a fault's row at every corner of that row, so the VFC's
+planted faults are judged on two rows of the project at tt alone, each with
+``corners = ["tt"]`` and its reason. ``sensitivity_ends_tt`` is the slope
+between VI = 0.6 and 1.8 V from the transfer bench's two outer steps, and the
+faults ``mirror_output_width`` and ``caparray_tripled`` must fail it.
+``startup_low_tt`` is the start-up row's figure at VI = 0.6 V, and
+``startup_slow_line`` must fail it. In the clean-clone run of d7da2a0 that
+fault read 4.61 us at tt and VI = 0.6 V, and at 1.2 and 1.8 V its runs ended
+before they settled. A fault run then simulates two steps. In the clean run both rows read
+steps that the transfer and start-up benches run anyway, so they cost no
+simulation there. The specification's rows keep every corner.
+
+Solver setting
+~~~~~~~~~~~~~~
+
+``make convergence`` runs the transfer bench's step at VI = 0.6 V at ss_hot,
+1.2 V at tt and every step at ff_cold under each solver setting, and compares
+each with a reference run of gear at reltol 1e-5 and a step of at most a
+4000th of the period. A setting meets the criterion when every frequency lies
+within 0.3 % of the reference, K at ff_cold within 0.3 % and the nonlinearity
+at ff_cold within 0.02 points. It runs ngspice with the kit's combined library
+and its own start-up settings, not signoff's, and prints each setting's CPU
+seconds over the nine runs. The table below is from
+``python3 benches/convergence.py --jobs 6``, the command of
+``make convergence JOBS=6``, at commit 0a34d6e. Its reference runs were read
+again from an earlier start of the same command, so their seconds were not
+recorded. Other simulations shared the machine, so the seconds compare the
+settings with each other and are no cost of a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 18 10 8
+
+   * - Setting
+     - Worst F error (%)
+     - K error (%)
+     - Nonlinearity error (points)
+     - CPU seconds
+     - Meets
+   * - gear, reltol 1e-3, period/1000
+     - +0.379
+     - +0.256
+     - -0.0208
+     - 1642
+     - no
+   * - gear, reltol 1e-4, period/1000
+     - +0.019
+     - +0.021
+     - -0.0017
+     - 2248
+     - yes
+   * - trap, reltol 1e-4, period/1000
+     - +0.053
+     - +0.015
+     - +0.0053
+     - 2038
+     - yes
+   * - gear, reltol 1e-3, period/250
+     - +1.616
+     - +1.539
+     - +0.1596
+     - 947
+     - no
+   * - gear, reltol 1e-4, period/250
+     - +0.763
+     - +0.103
+     - -0.0113
+     - 1881
+     - no
+   * - gear, reltol 1e-4, period/100
+     - +0.354
+     - +0.192
+     - -0.0353
+     - 1825
+     - no
+   * - trap, reltol 1e-4, period/250
+     - +1.025
+     - -0.163
+     - +0.0464
+     - 1352
+     - no
+   * - trap, reltol 1e-3, period/250
+     - +0.694
+     - +0.784
+     - -0.0638
+     - 875
+     - no
+
+The reference reads K 3.4082 MHz/V and a nonlinearity of 0.9922 % at ff_cold,
+so the row holds there by 0.008 points. The benches' setting until then, gear
+at reltol 1e-3 and a thousandth of the period, read F up to 0.38 % high and
+the nonlinearity 0.021 points low, outside the criterion. Every setting with a
+step bound of a 250th or a 100th of the period misses it as well. Of the two
+that meet it, trap is the cheaper, but its nonlinearity error of +0.005
+points is most of the row's margin, so the benches take gear at reltol 1e-4,
+whose error is 0.002 points, for about 10 % more time.
 
 Sample-and-hold
 ---------------

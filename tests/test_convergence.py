@@ -9,6 +9,7 @@ from conftest import ROOT
 from post_scripts import wrdata
 
 sys.path.insert(0, str(ROOT / "benches"))
+from vfc_steps import StepError  # noqa: E402
 from convergence import (NONLINEARITY_POINTS, POINTS, REFERENCE, SETTINGS, STEPS_MV, TRANSFER_CORNER,  # noqa: E402
                          Result, Setting, StudyError, check_log, cheapest, deck, header, judge,
                          simulate)
@@ -44,20 +45,20 @@ def test_a_missing_kit_file_fails(tmp_path):
 
 
 def test_the_deck_is_the_transfer_bench_at_one_step_and_one_setting(library, tmp_path):
-    text = deck((ROOT / "benches" / "transfer.sp").read_text(), header(CORNER, library), tmp_path / "vfc.spice",
-                Setting("trap", 1e-4, 250), 1400)
+    text = deck((ROOT / "benches" / "settled_step.sp").read_text(), header(CORNER, library),
+                tmp_path / "vfc.spice", Setting("trap", 1e-4, 250), 1400)
     assert ".options method=trap reltol=0.0001 noinit" in text
-    assert "  let limit = (third - second) / 250\n" in text
-    assert "foreach step 1400\n" in text
+    assert "\nlet limit = (third - second) / 250\n" in text
+    assert ".param vi = 1.4\n" in text
     assert f".include {tmp_path / 'vfc.spice'}\n" in text
     assert ".lib " not in text and text.count(".param vdd=") == 1
 
 
-@pytest.mark.parametrize("line", [".options method=gear noinit", "  let limit = (third - second) / 1000",
-                                  "foreach step $steps"])
+@pytest.mark.parametrize("line", [".options method=gear reltol=1e-4 noinit", "let limit = (third - second) / 1000",
+                                  ".param vi = 0.6"])
 def test_a_template_without_a_line_to_replace_fails(library, tmp_path, line):
-    template = (ROOT / "benches" / "transfer.sp").read_text().replace(line + "\n", "")
-    with pytest.raises(StudyError, match="times, not once"):
+    template = (ROOT / "benches" / "settled_step.sp").read_text().replace(line + "\n", "")
+    with pytest.raises((StudyError, StepError), match="times, not once"):
         deck(template, header(CORNER, library), tmp_path / "vfc.spice", REFERENCE, 600)
 
 
@@ -163,7 +164,7 @@ def recorded_run(folder, text, cost="123.5\n"):
     (folder / "run.log").write_text(GOOD_LOG)
     time = np.linspace(0, 4e-6, 4001)
     wave = np.where((time * 3e6) % 1 < 0.5, 0.0, 1.8)
-    (folder / "transfer_vi1400.data").write_text(wrdata(time, {"v(fout)": wave}))
+    (folder / "step.data").write_text(wrdata(time, {"v(fout)": wave}))
     if cost is not None:
         (folder / "cpu_seconds").write_text(cost)
     return folder
