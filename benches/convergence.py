@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from arrangelib.kit import OTHER_MODELS, find_kit  # noqa: E402
 from arrangelib.measure import (MeasureError, count_frequency, nonlinearity_pct, read_waveform,  # noqa: E402
                                 slope)
-from vfc_steps import StepError, compose  # noqa: E402
+from vfc_steps import StepError, check_log, compose  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "settled_step.sp"
 LIMITS = ROOT / "signoff" / "vfc.limits.toml"
@@ -106,21 +106,13 @@ def deck(template: str, corner_header: str, netlist: Path, setting: Setting, ste
     text = compose(template, corner_header, f".include {netlist}", {"vi": f"{step_mv / 1000:g}"})
     text = substitute(text, r"^\.options method=\S+ reltol=\S+ noinit$",
                       f".options method={setting.method} reltol={setting.reltol:g} noinit", "the solver options")
+    text = substitute(text, r"^option reltol=1e-4$", f"option reltol={setting.reltol:g}", "the measured run's reltol")
     text = substitute(text, r"^let limit = \(third - second\) / 1000$",
                       f"let limit = (third - second) / {setting.share}", "the step bound")
     for other in OTHER_MODELS:
         if other in text:
             raise StudyError(f"the deck names {other}, outside the kit's combined library")
     return text
-
-
-def check_log(text: str, step_mv: int, folder: Path) -> None:
-    """ngspice goes on past an error in a control script, so a run is judged by its log as well."""
-    errors = re.findall(r"^.*\berror\b.*$", text, re.MULTILINE | re.IGNORECASE)
-    if errors:
-        raise StudyError(f"ngspice reported {errors[0].strip()!r} in {folder}")
-    if not re.search(rf"^step at VI {step_mv / 1000:g} V: ", text, re.MULTILINE):
-        raise StudyError(f"the run in {folder} never reports its step at VI = {step_mv / 1000:g} V")
 
 
 def simulate(folder: Path, text: str, step_mv: int, vdd: float, costed: bool = True) -> Result:
@@ -137,11 +129,11 @@ def simulate(folder: Path, text: str, step_mv: int, vdd: float, costed: bool = T
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             _, status, usage = os.wait4(process.pid, 0)
-        code = os.waitstatus_to_exitcode(status)
+        code = process.returncode = os.waitstatus_to_exitcode(status)
         if code != 0:
             raise StudyError(f"ngspice failed (exit {code}) in {folder}")
         cost.write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
-    check_log((folder / "run.log").read_text(), step_mv, folder)
+    check_log((folder / "run.log").read_text(), f"step at VI {step_mv / 1000:g} V: ", folder)
     wave = read_waveform(folder / "step.data", "v(fout)")
     try:
         frequency = count_frequency(wave.time, wave.value, vdd / 2, SETTLE, PERIODS)

@@ -25,7 +25,9 @@ set wr_vecnames
 set wr_singlescale
 
 * a coarse first run, doubled until it holds three rising edges, at most four times (4 to 32 us), learns
-* the period, so that a converter which does not oscillate fails its measures instead of running on
+* the period, so that a converter which does not oscillate fails its measures instead of running on; it
+* sets only the measured run's length and step bound, so it runs at reltol 1e-3
+option reltol=1e-3
 set stop = 4e-6
 repeat 4
   tran 4n $stop 0 4n
@@ -51,6 +53,7 @@ let span = third + 7 * (third - second)
 let limit = (third - second) / 1000
 set maximum = "$&limit"
 set run = "$&span"
+option reltol=1e-4
 repeat 3
   tran 1n $run 0 $maximum
   let high = v(fout) gt $level

@@ -90,10 +90,14 @@ def run_step(steps: Path, text: str, expected: str) -> Path:
             (folder / "run.sp").write_text(text)
             try:
                 with open(folder / "run.log", "w") as log:
-                    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-                if result.returncode != 0:
-                    raise StepError(f"ngspice failed (exit {result.returncode}) in {folder}")
+                    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                    _, status, usage = os.wait4(process.pid, 0)
+                code = process.returncode = os.waitstatus_to_exitcode(status)
+                if code != 0:
+                    raise StepError(f"ngspice failed (exit {code}) in {folder}")
+                # each step's CPU seconds, for the cost table of the design description
+                (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
                 check_log((folder / "run.log").read_text(), expected, folder)
                 if not (folder / "step.data").is_file():
                     raise StepError(f"the step in {folder} wrote no step.data")

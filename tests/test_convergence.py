@@ -11,7 +11,7 @@ from post_scripts import wrdata
 sys.path.insert(0, str(ROOT / "benches"))
 from vfc_steps import StepError  # noqa: E402
 from convergence import (NONLINEARITY_POINTS, POINTS, REFERENCE, SETTINGS, STEPS_MV, TRANSFER_CORNER,  # noqa: E402
-                         Result, Setting, StudyError, check_log, cheapest, deck, header, judge,
+                         Result, Setting, StudyError, cheapest, deck, header, judge,
                          simulate)
 
 CORNER = {"name": "ss_hot", "process": "ss", "vdd": 1.8, "temp": 125, "res": "high", "cap": "high"}
@@ -47,15 +47,15 @@ def test_a_missing_kit_file_fails(tmp_path):
 def test_the_deck_is_the_transfer_bench_at_one_step_and_one_setting(library, tmp_path):
     text = deck((ROOT / "benches" / "settled_step.sp").read_text(), header(CORNER, library),
                 tmp_path / "vfc.spice", Setting("trap", 1e-4, 250), 1400)
-    assert ".options method=trap reltol=0.0001 noinit" in text
+    assert ".options method=trap reltol=0.0001 noinit" in text and "\noption reltol=0.0001\n" in text
     assert "\nlet limit = (third - second) / 250\n" in text
     assert ".param vi = 1.4\n" in text
     assert f".include {tmp_path / 'vfc.spice'}\n" in text
     assert ".lib " not in text and text.count(".param vdd=") == 1
 
 
-@pytest.mark.parametrize("line", [".options method=gear reltol=1e-4 noinit", "let limit = (third - second) / 1000",
-                                  ".param vi = 0.6"])
+@pytest.mark.parametrize("line", [".options method=gear reltol=1e-4 noinit", "option reltol=1e-4",
+                                  "let limit = (third - second) / 1000", ".param vi = 0.6"])
 def test_a_template_without_a_line_to_replace_fails(library, tmp_path, line):
     template = (ROOT / "benches" / "settled_step.sp").read_text().replace(line + "\n", "")
     with pytest.raises((StudyError, StepError), match="times, not once"):
@@ -141,20 +141,6 @@ def test_every_setting_is_coarser_than_the_reference():
 
 
 GOOD_LOG = "Note: Simulation executed from .control section\nstep at VI 1.4 V: 3.16 MHz by the deck's count\n"
-
-
-def test_a_clean_log_of_the_step_passes(tmp_path):
-    check_log(GOOD_LOG, 1400, tmp_path)
-
-
-@pytest.mark.parametrize("log, message", [
-    ("Error: RHS \"\"1400\" / 1000\" invalid\n" + GOOD_LOG, "ngspice reported 'Error: RHS"),
-    (GOOD_LOG.replace("1.4 V", "0.6 V"), "never reports its step at VI = 1.4 V"),
-    ("", "never reports its step"),
-], ids=["error", "another step", "empty"])
-def test_a_log_with_an_error_or_without_its_step_fails(tmp_path, log, message):
-    with pytest.raises(StudyError, match=message):
-        check_log(log, 1400, tmp_path)
 
 
 def recorded_run(folder, text, cost="123.5\n"):

@@ -99,6 +99,7 @@ def test_two_benches_asking_for_one_step_run_it_once(tmp_path, fake_ngspice):
     assert runs(fake_ngspice) == 1
     assert len(folders) == 2 and folders[0] == folders[1]
     assert (folders[0] / "done").is_file() and (folders[0] / "step.data").is_file()
+    assert float((folders[0] / "cpu_seconds").read_text()) >= 0
 
 
 def test_two_different_steps_run_twice(tmp_path, fake_ngspice):
