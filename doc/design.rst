@@ -884,7 +884,7 @@ go 0.29 to 0.71 us after the ramp, before the window has settled, and the
 first full period after the release runs long, by 23, 7 and 36 % at tt, ss_hot
 and ff_cold and VI = 0.6 V in power-up runs of the kept table. The next one
 starts within the row's 2 us and is within 1 % of the settled period, and the
-row takes its start, 1.66 to 1.81 us after the ramp in the signoff run. The row's margin is therefore the
+row takes its start, 1.67 to 1.77 us after the ramp at VI = 0.6 V in the run of Figures. The row's margin is therefore the
 distance from that edge to 2 us. The edge lies about one and a half periods
 after the release, so each per cent added to the period at VI = 0.6 V moves it
 out by about 13 ns.
@@ -1135,8 +1135,9 @@ run's own last two periods, with bias-good from the bias bench's stimulus.
 Figures
 ~~~~~~~
 
-The VFC's rows below are from ``signoff run signoff/vfc.toml --only spec`` on
-the tables of commit 07234f4, on the schematic.
+The VFC's rows below are from the sign-off run of ``.ci/run`` on a clean clone
+of commit 91aea5e, on the schematic, with the benches' steps at gear and
+reltol 1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -1148,58 +1149,60 @@ the tables of commit 07234f4, on the schematic.
      - ff_cold
      - Limit
    * - sensitivity (MHz/V)
-     - 2.479
-     - 1.781
-     - 3.418
+     - 2.472
+     - 1.778
+     - 3.409
      - 1.5 to 4.5
    * - nonlinearity (% of span)
-     - 0.885
-     - 0.772
-     - 0.949
+     - 0.911
+     - 0.777
+     - 0.993
      - at most 1.0
    * - frequency_crosscheck (%)
-     - 0.063
-     - 0.041
-     - 0.100
+     - 0.032
+     - 0.016
+     - 0.060
      - at most 1.0
    * - supply_current (uA)
      - 44.36
-     - 43.94
+     - 43.93
      - 48.06
      - at most 60
    * - startup after a 1 us ramp (us)
-     - 1.814
-     - 1.711
-     - 1.663
+     - 1.775
+     - 1.716
+     - 1.670
      - at most 2.0
    * - startup_settled_match (%)
-     - 0.061
-     - 0.033
-     - 0.164
+     - 0.063
+     - 0.016
+     - 0.117
      - at most 0.2
    * - startup_release_capacitor (mV)
-     - 5.42
-     - 5.91
-     - 7.45
+     - 3.83
+     - 1.77
+     - 4.69
      - at most 10
    * - startup_release_window (mV)
-     - 435.9
-     - 206.5
-     - 513.7
+     - 435.5
+     - 205.4
+     - 513.2
      - at most 2
    * - startup_release_lines (%)
-     - 22.52
-     - 20.96
-     - 22.42
+     - 22.48
+     - 20.91
+     - 22.20
      - at most 0.25
 
 Every row but the two release rows holds at the three corners. The release
 rows miss by design, since the preset now lets C go before the window and the
 lines settle (see Start-up). The nonlinearity rose from 0.712, 0.630 and
 0.689 % on the table of commit 196fd00, mostly from the smaller holds, whose
-kick costs the slope more at the ends of the range, and at ff_cold it keeps
-only 0.05 points of the row. The start-up figure at tt comes from VI = 1.8 V;
-at 0.6 and 1.2 V the steady part begins 1.76 and 1.77 us after the ramp.
+kick costs the slope more at the ends of the range. At ff_cold it keeps only
+0.007 points of the row. The benches' earlier setting, gear at reltol 1e-3,
+read 0.949 % there on the tables of commit 07234f4, 0.04 points lower (see
+Solver setting). The start-up figure at tt comes from VI = 1.2 V, and at 0.6
+and 1.8 V the steady part begins 1.77 and 1.57 us after the ramp.
 
 Hand checks
 ~~~~~~~~~~~
@@ -1210,7 +1213,7 @@ bench's width at tt (0.4057 V) and the measured delay loss at tt (0.113), is
 
   F = (1 - 0.113) (Is1 + (1.2 - VY) / R1) / (2 M C (VH - VL)) = 2.613 MHz,
 
-against 2.671 MHz in the run above, 2.2 % low and within the 3 % that the
+against 2.667 MHz in the run above, 2.0 % low and within the 3 % that the
 check allows. On the table of commit 196fd00, with 11 x 11 um holds, the
 transfer bench read 2.735 MHz and the equation was 4.5 % low. The delay loss
 was taken from K, and the kick on the hold capacitors costs the slope more than
@@ -1269,8 +1272,9 @@ Run lengths come from counts of periods. The behavioural oscillator of the
 tests takes the period from the third and fourth rising edges of a short first
 run, and its measured run lasts 9.5 of those periods at a step of at most a
 2000th of one. The VFC's settled step first runs 4 us with a step of at most
-4 ns, doubled at most four times until the run holds three rising edges, and
-takes the period from the second and third. The measured run lasts until the
+4 ns at reltol 1e-3, doubled at most four times until the run holds three
+rising edges, and takes the period from the second and third. That run sets
+only the measured run's length and step bound. The measured run lasts until the
 third edge and seven periods more, so that it holds the two settling and six
 measured periods and one to spare, and is lengthened by half, at most twice,
 until it holds nine rising edges. Its step is at most a thousandth of the
@@ -1519,6 +1523,53 @@ step bound of a 250th or a 100th of the period misses it as well. Of the two
 that meet it, trap is the cheaper, but its nonlinearity error of +0.005
 points is most of the row's margin, so the benches take gear at reltol 1e-4,
 whose error is 0.002 points, for about 10 % more time.
+
+Cost
+~~~~
+
+The figures below are from ``.ci/run`` on a clean clone of commit 91aea5e,
+timed with ``/usr/bin/time`` on the 8-core machine with an empty HOME. Each
+step's CPU seconds are those that the bench command recorded in its folder.
+Every settled step ran once, for the transfer, supply and start-up benches
+and both rows at tt together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - Steps
+     - Runs a corner
+     - tt (CPU s)
+     - ss_hot (CPU s)
+     - ff_cold (CPU s)
+   * - settled, VI = 0.6 to 1.8 V
+     - 7, 227 to 335 s each
+     - 1662
+     - 1567
+     - 1919
+   * - power-up, VI = 0.6, 1.2 and 1.8 V
+     - 3, 183 to 389 s each
+     - 801
+     - 705
+     - 884
+
+The VFC's steps took 7539 CPU seconds in the main run and the three VFC
+faults' six steps 1053 more. The whole ``.ci/run`` took 32 minutes 28
+seconds and 9694 seconds of user plus system time, 161.6 core-minutes, with
+1185 tests passed and 4 expected failures, the spec group in 1400 s and the
+faults in 394 s. The clean clone of d7da2a0, before these benches, took 112
+minutes 23 seconds and 386.6 core-minutes. The budget of 110 core-minutes is
+not met, and signoff/pending holds it as ``runs:ci_budget``. Gear at reltol
+1e-4 took about 1.4 times the earlier setting's time in the convergence
+study, and the specification
+asks for 21 settled steps and 9 power-ups. The cuts that the plan names and
+that remain are steps that start at the preset's release, whose 0.55 us is
+about a fifth of a settled step's simulated time at VI = 1.8 V, and power-ups cut to the row's
+2 us and four periods after the ramp (review finding 35). Neither has been
+run. Two settling and four measured periods were checked on the study's
+records and are not taken, since the reference's nonlinearity at ff_cold
+reads 0.9989 % over them against 0.9922 % over six, the steps being still
+settling at VI = 1.8 V.
 
 Sample-and-hold
 ---------------
