@@ -1435,9 +1435,9 @@ faults ``mirror_output_width`` and ``caparray_tripled`` must fail it.
 ``startup_low_tt`` is the start-up row's figure at VI = 0.6 V, and
 ``startup_slow_line`` must fail it. In the clean-clone run of d7da2a0 that
 fault read 4.61 us at tt and VI = 0.6 V, and at 1.2 and 1.8 V its runs ended
-before they settled. A fault run then simulates two steps. In the clean run both rows read
-steps that the transfer and start-up benches run anyway, so they cost no
-simulation there. The specification's rows keep every corner.
+before they settled. A fault run then simulates two steps. In the clean run
+both rows read steps that the transfer and start-up benches run anyway, so
+they cost no simulation there. The specification's rows keep every corner.
 
 Solver setting
 ~~~~~~~~~~~~~~
@@ -1527,7 +1527,7 @@ whose error is 0.002 points, for about 10 % more time.
 Cost
 ~~~~
 
-The figures below are from ``.ci/run`` on a clean clone of commit 91aea5e,
+The figures below are from ``.ci/run`` on a clean clone of commit ca5d2dc,
 timed with ``/usr/bin/time`` on the 8-core machine with an empty HOME. Each
 step's CPU seconds are those that the bench command recorded in its folder.
 Every settled step ran once, for the transfer, supply and start-up benches
@@ -1543,33 +1543,35 @@ and both rows at tt together.
      - ss_hot (CPU s)
      - ff_cold (CPU s)
    * - settled, VI = 0.6 to 1.8 V
-     - 7, 227 to 335 s each
-     - 1662
-     - 1567
-     - 1919
+     - 7, 135 to 244 s each
+     - 1242
+     - 1177
+     - 1321
    * - power-up, VI = 0.6, 1.2 and 1.8 V
-     - 3, 183 to 389 s each
-     - 801
-     - 705
-     - 884
+     - 3, 150 to 230 s each
+     - 521
+     - 484
+     - 610
 
-The VFC's steps took 7539 CPU seconds in the main run and the three VFC
-faults' six steps 1053 more. The whole ``.ci/run`` took 32 minutes 28
-seconds and 9694 seconds of user plus system time, 161.6 core-minutes, with
-1185 tests passed and 4 expected failures, the spec group in 1400 s and the
-faults in 394 s. The clean clone of d7da2a0, before these benches, took 112
-minutes 23 seconds and 386.6 core-minutes. The budget of 110 core-minutes is
-not met, and signoff/pending holds it as ``runs:ci_budget``. Gear at reltol
-1e-4 took about 1.4 times the earlier setting's time in the convergence
-study, and the specification
-asks for 21 settled steps and 9 power-ups. The cuts that the plan names and
-that remain are steps that start at the preset's release, whose 0.55 us is
-about a fifth of a settled step's simulated time at VI = 1.8 V, and power-ups cut to the row's
-2 us and four periods after the ramp (review finding 35). Neither has been
-run. Two settling and four measured periods were checked on the study's
-records and are not taken, since the reference's nonlinearity at ff_cold
-reads 0.9989 % over them against 0.9922 % over six, the steps being still
-settling at VI = 1.8 V.
+The VFC's steps took 5354 CPU seconds in the main run and the three VFC
+faults' six steps 684 more. The whole ``.ci/run`` took 23 minutes 20 seconds
+and 7005 seconds of user plus system time, 116.7 core-minutes, with 1185
+tests passed and 4 expected failures, the spec group in 1007 s and the faults
+in 242 s. The run of commit 91aea5e before it, with the same benches and the
+same figures, took 32 minutes 28 seconds and 161.6 core-minutes, its steps
+7539 and 1053 CPU seconds, since other work shared the machine. The clean
+clone of d7da2a0, before these benches, took 112 minutes 23 seconds and 386.6
+core-minutes. The budget of 110 core-minutes is not met in either run, and
+signoff/pending holds it as ``runs:ci_budget``. Gear at reltol 1e-4 took
+about 1.4 times the earlier setting's time in the convergence study, and the
+specification asks for 21 settled steps and 9 power-ups. The cuts that the
+plan names and that remain are steps that start at the preset's release,
+whose 0.55 us is about a fifth of a settled step's simulated time at VI =
+1.8 V, and power-ups cut to the row's 2 us and four periods after the ramp
+(review finding 35). Neither has been run. Two settling and four measured
+periods were checked on the study's records and are not taken, since the
+reference's nonlinearity at ff_cold reads 0.9989 % over them against
+0.9922 % over six, the steps being still settling at VI = 1.8 V.
 
 Sample-and-hold
 ---------------
