@@ -1,7 +1,5 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from arrangelib.kit import OTHER_MODELS, find_kit  # noqa: E402
 from arrangelib.measure import (MeasureError, count_frequency, nonlinearity_pct, read_waveform,  # noqa: E402
                                 slope)
-from vfc_steps import StepError, check_log, compose  # noqa: E402
+from vfc_steps import StepError, check_log, compose, run_ngspice  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "settled_step.sp"
 LIMITS = ROOT / "signoff" / "vfc.limits.toml"
@@ -125,14 +123,7 @@ def simulate(folder: Path, text: str, step_mv: int, vdd: float, costed: bool = T
         cost.unlink(missing_ok=True)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(text)
-        with open(folder / "run.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-            _, status, usage = os.wait4(process.pid, 0)
-        code = process.returncode = os.waitstatus_to_exitcode(status)
-        if code != 0:
-            raise StudyError(f"ngspice failed (exit {code}) in {folder}")
-        cost.write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
+        run_ngspice(folder)
     check_log((folder / "run.log").read_text(), f"step at VI {step_mv / 1000:g} V: ", folder)
     wave = read_waveform(folder / "step.data", "v(fout)")
     try:

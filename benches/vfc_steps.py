@@ -77,6 +77,18 @@ def check_log(text: str, expected: str, folder: Path) -> None:
         raise StepError(f"the step in {folder} never reports {expected!r}")
 
 
+def run_ngspice(folder: Path) -> None:
+    """One ngspice run of the folder's run.sp, its log in run.log and its CPU seconds in cpu_seconds."""
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = process.returncode = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise StepError(f"ngspice failed (exit {code}) in {folder}")
+    (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+
+
 def run_step(steps: Path, text: str, expected: str) -> Path:
     """The folder of the step whose deck is text, simulated here or by another bench command of the same
     sign-off run, which holds the step's lock while it runs. A step that failed there fails here."""
@@ -89,15 +101,7 @@ def run_step(steps: Path, text: str, expected: str) -> Path:
         if not (folder / "done").is_file():
             (folder / "run.sp").write_text(text)
             try:
-                with open(folder / "run.log", "w") as log:
-                    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-                    _, status, usage = os.wait4(process.pid, 0)
-                code = process.returncode = os.waitstatus_to_exitcode(status)
-                if code != 0:
-                    raise StepError(f"ngspice failed (exit {code}) in {folder}")
-                # each step's CPU seconds, for the cost table of the design description
-                (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+                run_ngspice(folder)
                 check_log((folder / "run.log").read_text(), expected, folder)
                 if not (folder / "step.data").is_file():
                     raise StepError(f"the step in {folder} wrote no step.data")
