@@ -81,11 +81,15 @@ def short(vector: str) -> str:
     return vector.removeprefix("v(xvfc.").removesuffix(")")
 
 
+def chosen_steps() -> tuple[int, ...]:
+    """The start-up bench's steps in mV, or its lowest alone where the row sets lowest_step."""
+    return LOWEST_STEP_MV if switch("lowest_step") else STEPS_MV
+
+
 def step_files() -> list[tuple[float, dict[str, Path]]]:
-    """Each step's input in volts and its two runs, exactly the steps of the start-up bench, or its
-    lowest alone where the row sets lowest_step."""
+    """Each step's input in volts and its two runs, exactly the chosen steps of the start-up bench."""
     folder = run_folder()
-    steps = LOWEST_STEP_MV if switch("lowest_step") else STEPS_MV
+    steps = chosen_steps()
     found: dict[int, dict[str, Path]] = {}
     for path in sorted(folder.glob("startup_vi*.data")):
         match = FILE_NAME.fullmatch(path.name)

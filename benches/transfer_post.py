@@ -21,11 +21,15 @@ class PostError(Exception):
     pass
 
 
+def chosen_steps() -> tuple[int, ...]:
+    """The transfer bench's steps in mV, or its outer two where the row sets outer_steps."""
+    return OUTER_STEPS_MV if switch("outer_steps") else STEPS_MV
+
+
 def step_files() -> list[tuple[float, Path]]:
-    """Each step's input in volts and its waveform, exactly the steps of the transfer bench, or its outer
-    two where the row sets outer_steps."""
+    """Each step's input in volts and its waveform, exactly the chosen steps of the transfer bench."""
     folder = run_folder()
-    steps = OUTER_STEPS_MV if switch("outer_steps") else STEPS_MV
+    steps = chosen_steps()
     found = {}
     for path in sorted(folder.glob("transfer_vi*.data")):
         match = FILE_NAME.fullmatch(path.name)

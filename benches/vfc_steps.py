@@ -12,15 +12,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from arrangelib.measure import MeasureError, mid_supply, read_waveform, rising_edges, run_folder, switch  # noqa: E402
+from arrangelib.measure import MeasureError, mid_supply, read_waveform, rising_edges, run_folder  # noqa: E402
+# the post scripts name the steps that they read, so the bench command runs exactly those
+from startup_post import chosen_steps as startup_steps  # noqa: E402
+from transfer_post import chosen_steps as transfer_steps  # noqa: E402
 
 SETTLED = ROOT / "benches" / "settled_step.sp"
 POWERUP = ROOT / "benches" / "powerup_step.sp"
-TRANSFER_MV = (600, 800, 1000, 1200, 1400, 1600, 1800)
-OUTER_MV = (600, 1800)
 SUPPLY_MV = 1800
-STARTUP_MV = (600, 1200, 1800)
-LOWEST_MV = (600,)
 # deck parameters that choose a bench's steps and that no step reads
 SWITCHES = ("outer_steps", "lowest_step")
 RAMP = 1e-6
@@ -141,14 +140,13 @@ def bench(name: str, folder: Path, header: str, netlist: str) -> list[tuple[Path
     steps = store(folder)
     template = SETTLED.read_text()
     if name == "transfer":
-        chosen = OUTER_MV if switch("outer_steps") else TRANSFER_MV
         return [(settled(steps, template, header, netlist, step) / "step.data", f"transfer_vi{step:04d}.data")
-                for step in chosen]
+                for step in transfer_steps()]
     if name == "supply":
         return [(settled(steps, template, header, netlist, SUPPLY_MV) / "step.data", "supply.data")]
     files = []
     level = mid_supply()
-    for step in LOWEST_MV if switch("lowest_step") else STARTUP_MV:
+    for step in startup_steps():
         reference = settled(steps, template, header, netlist, step)
         text = compose(POWERUP.read_text(), header, netlist,
                        {"vi": f"{step / 1000:g}", "length": f"{power_up_length(reference, level):.6g}",
